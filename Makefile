@@ -13,7 +13,7 @@ GATES := $(RTL_BUILD)/bit_recovery_synth.spice
 
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: all venv rtl size bench mc phase test logic layout model datasheet clean
+.PHONY: all venv rtl size bench mc phase tolerance test logic layout model datasheet clean
 
 all: venv rtl
 
@@ -52,6 +52,15 @@ phase: venv rtl
 	    VIODEMOD_EDGE_LEAD_US=$$lead signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
 	        | sed "s/^/edge lead $$lead us: /"; \
 	done
+
+# Two short margin records (samples 1 and 2, ss_cold, 3% MI, five bits) at the benches' reltol and
+# at a tenth of it. The tolerance holds when the kept decisions move by less than 1 mV.
+TOLERANCE_RUN = VIODEMOD_MARGIN_BITS=5 signoff sim $(CONFIG) margin --corner ss_cold --at amp=0.2 --at mi=0.03 --samples 2 -j 2
+tolerance: venv rtl
+	rm -rf build/tolerance
+	$(TOLERANCE_RUN) --out build/tolerance/bench
+	VIODEMOD_RELTOL_SCALE=0.1 $(TOLERANCE_RUN) --out build/tolerance/tighter
+	$(PYTHON) -m viodemod.tolerance build/tolerance/bench build/tolerance/tighter
 
 # TESTS AND SIGN-OFF
 test: venv rtl

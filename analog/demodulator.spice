@@ -1,7 +1,7 @@
 .subckt demodulator vdd vss rfp rfn clk q
 
 * ENVELOPE AND AVERAGE
-xdetector vdd vss rfp rfn vavg venv envelope_detector
+xdetector vdd vss rfp rfn vavg venv ibias envelope_detector
 xfilter vss venv vavg averaging_filter
 
 * CLOCK BUFFER
@@ -11,7 +11,7 @@ xclkn2 clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 xclkp2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * COMPARATOR
-xpreamp vdd vss clki vavg venv outp outn comparator_preamp
+xpreamp vdd vss clki ibias vavg venv outp outn comparator_preamp
 xlatch vdd vss clki outp outn q qb comparator_latch
 
 * WIRE LOADS

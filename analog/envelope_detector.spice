@@ -1,28 +1,21 @@
-.subckt envelope_detector vdd vss rfp rfn vavg venv
+.subckt envelope_detector vdd vss rfp rfn vavg venv ibias
 
 * REFERENCE
 * self-cascode beta multiplier; I ~ mu Cox U_T^2 (W/L)_scm, no resistor
-xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror diode, long for matching
-xmpa a pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 mirror
-xmpc g pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 mirror
-xmna a a vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak inversion unit
-xmnb1 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ K = 8 units, PTAT drop across x
-xmnb2 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb3 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb4 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb5 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb6 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb7 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb8 pb a x vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnc2a g g t1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ SCM top, 3 x 20 um, half the length of the bottom
-xmnc2b t1 g t2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc2c t2 g x vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc1a x g b1 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08 $ SCM bottom, 6 x 20 um in moderate inversion, sets I_ref
-xmnc1b b1 g b2 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc1c b2 g b3 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc1d b3 g b4 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc1e b4 g b5 vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
-xmnc1f b5 g vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=20 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror diode, 32 um2 for flicker
+xmpa a pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
+xmpc g pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
+xmna a a vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion unit, 32 um2 for flicker
+xmnb pb a x vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ K = 8 units, PTAT drop across x
+xmnc2a g g t1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SCM top, 3 x 20 um, half the length of the bottom
+xmnc2b t1 g t2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc2c t2 g x vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc1a x g b1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ SCM bottom, 6 x 20 um in moderate inversion, sets I_ref
+xmnc1b b1 g b2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc1c b2 g b3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc1d b3 g b4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc1e b4 g b5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc1f b5 g vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * START-UP
 * vdd ramp kicks st high; leakage of a wide off pfet keeps a dead loop from staying dead
@@ -32,16 +25,31 @@ xms2 st a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=
 xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls mirror gate to start
 
 * REPLICA
-xmpr vb pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_ref into replica
+xmpr yn pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_ref into replica
+xmrr yn yn vb vb sky130_fd_pr__nfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ sets the filter device gate, 4800 x its W/L
 xm1r vb vb sr vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 of M1
 xm3r sr sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/12 of M3
-xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF: RF ground, and a 1.4 kHz pole on the reference noise
+
+* GATE-BIAS FILTER
+* The filter device sits at V_DS = 0 with its gate one replica V_GS above vb, so its
+* resistance follows U_T / I_ref rather than leakage. It conducts exponentially while vbf
+* is below vb, which is the start-up direction. It and its replica sit in a p-well on vb
+* inside deep n-well, so that no junction from vbf leaks to vss.
+xmrf vbf yn vb vb sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 60 pS at V_DS = 0
+xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, corner near 1 Hz
+xrbp g1 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, far above 1/(w C_in)
+xrbn g2 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* START-UP OF THE GATE BIAS
+* The supply ramp kicks fs high and I_ref / 10 then discharges it. While fs is high a wide
+* device shorts the filter, so vbf starts at vb rather than a 150 ms time constant away.
+xcfs vdd fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds the short for about 10 ms
+xmfs fs a vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_ref / 10
+xmrs vbf fs vb vb sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the p-well on vb; off at V_GS = -vb
 
 * INPUT COUPLING
 xcinp rfp g1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a_g about 0.9 of a/2
 xcinn rfn g2 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrbp g1 vb vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, far above 1/(w C_in)
-xrbn g2 vb vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * PAIR AND DEGENERATION
 xm1 venv g1 s1 vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 nA, IC about 0.02
@@ -52,4 +60,7 @@ xm4 s2 s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=2
 * TAIL AND HOLD
 xm5 venv vavg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ lvt for ss_cold headroom, weak inversion
 xch venv vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF; the comparator gate brings C_venv to about 200 fF
+
+* COMPARATOR BIAS
+xmps ibias pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I_ref to the preamp's diode
 .ends envelope_detector

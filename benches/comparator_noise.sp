@@ -13,6 +13,8 @@
 * noise_mv_rms is the 1 kHz .. 1/(2T) integral. The Sparse solver is forced: KLU breaks .noise.
 .param vdd=1.8
 .param vcm={vdd-0.45}
+* detector reference current: 2.2n at tt, 2.0n at ss_cold, 2.5n at ff_hot
+.param ibias=2.2n
 .param vhold={vdd-0.15}
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -23,6 +25,14 @@
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vcm}
 
+* bias current: the detector's pfet mirror, its diode twin fed from an ideal source
+* The diode twin runs from its own supply, so that i(Vdd) counts only the comparator's leg.
+Vddr vddr 0 {vdd}
+Iref pref 0 {ibias}
+XBd pref pref vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=16
+XBo1 ibias1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16
+XBo2 ibias2 pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16
+
 * --- copy 1: clocked, measures the integration time ---
 Vck ck0 0 pulse(0 {vdd} 2u 5n 5n 4.995u 10u)
 Rck ck0 ck1 1k
@@ -32,14 +42,14 @@ XB2n clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XB2p clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Cwclk clk 0 10f
 Vt1 inp1 cm dc 0.5m
-Xpre1 vdd 0 clk inp1 cm outp1 outn1 comparator_preamp
+Xpre1 vdd 0 clk ibias1 inp1 cm outp1 outn1 comparator_preamp
 Xlat1 vdd 0 clk outp1 outn1 q1 qb1 comparator_latch
 Cwop1 outp1 0 2f
 Cwon1 outn1 0 2f
 
 * --- copy 2: held at the integrating point, for .noise ---
 Vn inp2 cm dc 0 ac 1
-Xpre2 vdd 0 vdd inp2 cm outp2 outn2 comparator_preamp
+Xpre2 vdd 0 vdd ibias2 inp2 cm outp2 outn2 comparator_preamp
 Xlat2 vdd 0 0 outp2 outn2 q2 qb2 comparator_latch
 Cwop2 outp2 0 2f
 Cwon2 outn2 0 2f

@@ -8,6 +8,8 @@
 * venv is driven through 30 MOhm with 120 fF of C_h, vavg sits on 10 pF, as in the demodulator.
 .param vdd=1.8
 .param vcm={vdd-0.45}
+* detector reference current: 2.2n at tt, 2.0n at ss_cold, 2.5n at ff_hot
+.param ibias=2.2n
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/comparator_preamp.spice
@@ -24,6 +26,13 @@ XB2n clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XB2p clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Cwclk clk 0 10f
 
+* bias current: the detector's pfet mirror, its diode twin fed from an ideal source
+* The diode twin runs from its own supply, so that i(Vdd) counts only the comparator's leg.
+Vddr vddr 0 {vdd}
+Iref pref 0 {ibias}
+XBd pref pref vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=16
+XBo ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16
+
 * inputs
 Venvs envs 0 {vcm}
 Renv envs inn 30meg
@@ -33,7 +42,7 @@ Vid avs2 avs dc 0
 Ravg avs2 inp 30meg
 Cavg inp 0 10p
 
-Xpre vdd 0 clk inp inn outp outn comparator_preamp
+Xpre vdd 0 clk ibias inp inn outp outn comparator_preamp
 Xlat vdd 0 clk outp outn q qb comparator_latch
 Cwop outp 0 2f
 Cwon outn 0 2f

@@ -1,11 +1,13 @@
 * comparator timing and supply current: decision time for a 0.5 mV input, average current
 * The input alternates sign every cycle (changing while clk is low), so q toggles on every
 * decision. decision_time_us is the worst delay from the rising clk (50%) to q crossing vdd/2,
-* over both q edges in cycles 3..6. current_na is the average vdd current of the comparator
-* and its two-inverter clock buffer over cycles 2..6 (a transient, not an operating point).
+* over both q edges in cycles 3..6. current_na is the average vdd current of the comparator,
+* its bias leg and its two-inverter clock buffer over cycles 2..6 (a transient, not an operating point).
 .param vdd=1.8
 .param vid=0.5m
 .param vcm={vdd-0.45}
+* detector reference current: 2.2n at tt, 2.0n at ss_cold, 2.5n at ff_hot
+.param ibias=2.2n
 .temp 27
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../analog/comparator_preamp.spice
@@ -23,6 +25,13 @@ XB2n clk ckb 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XB2p clk ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 Cwclk clk 0 10f
 
+* bias current: the detector's pfet mirror, its diode twin fed from an ideal source
+* The diode twin runs from its own supply, so that i(Vdd) counts only the comparator's leg.
+Vddr vddr 0 {vdd}
+Iref pref 0 {ibias}
+XBd pref pref vddr vddr sky130_fd_pr__pfet_01v8 w=2 l=16
+XBo ibias pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16
+
 * inputs: low-impedance sources, differential input toggles between +vid and -vid
 Vcm cm 0 {vcm}
 Ed inp cm vd 0 0.5
@@ -30,7 +39,7 @@ Ee inn cm vd 0 -0.5
 Vd vd 0 pulse({vid} {-vid} 9.5u 50n 50n 9.95u 20u)
 
 * comparator (same connection as in the demodulator) and wire loads
-Xpre vdd 0 clk inp inn outp outn comparator_preamp
+Xpre vdd 0 clk ibias inp inn outp outn comparator_preamp
 Xlat vdd 0 clk outp outn q qb comparator_latch
 Cwop outp 0 2f
 Cwon outn 0 2f

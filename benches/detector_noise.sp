@@ -1,25 +1,31 @@
-* noise at venv in the envelope band, no carrier, loop closed
+* noise at the comparator input, no carrier, loop closed
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include analog/envelope_detector.spice
 .include analog/averaging_filter.spice
 .include analog/comparator_preamp.spice
 
+* SUPPLY AND IDLE INPUTS
 vdd vdd 0 {vdd}
 vclk clk 0 0
 vrfp rfp 0 dc 0 ac 1
 rrfn rfn 0 1k
-xdetector vdd 0 rfp rfn vavg venv envelope_detector
+
+* DUT
+xdetector vdd 0 rfp rfn vavg venv ibias envelope_detector
 xfilter 0 venv vavg averaging_filter
-xpreamp vdd 0 clk vavg venv outp outn comparator_preamp
+xpreamp vdd 0 clk ibias vavg venv outp outn comparator_preamp
 
 .control
 set num_threads=1
 option klu=0
-* above the loop's high-pass corner and past the venv pole
-noise v(venv) vrfp dec 50 20 1meg
+* The comparator decides on venv - vavg, so the loop's high-pass shapes the band's low end.
+noise v(venv, vavg) vrfp dec 50 20 1meg 1
 setplot noise2
-let venv_noise_mv_rms = 1000 * onoise_total
-print venv_noise_mv_rms
+let noise_mv_rms = 1000 * onoise_total
+print noise_mv_rms
+set wr_vecnames
+set wr_singlescale
+wrdata contributions.txt all
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """One mismatch sample: settled start, the 12-bit pattern at 3% MI, and the comparator's trim."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pattern import environment  # noqa: E402  (benches/pattern.py)
-from viodemod import measure, pattern, spice, waveform, wholecircuit  # noqa: E402
+from viodemod import measure, pattern, spice, tolerance, waveform, wholecircuit  # noqa: E402
 
 FIRST_CLOCK = 2  # two decisions before the pattern, the second one for the kick
 SETTLE_FROM = 2e-6
@@ -28,8 +29,9 @@ def main():
     amplitude = float(env["amp"])
     mi = float(env["mi"])
 
-    # No preamble here: the pattern's own edges find the decision phase.
-    bits = pattern.MARGIN_PATTERN
+    # No preamble here: the pattern's own edges find the decision phase. make tolerance
+    # keeps only the first bits, a record of about 100 us.
+    bits = pattern.MARGIN_PATTERN[:int(os.environ.get("VIODEMOD_MARGIN_BITS", len(pattern.MARGIN_PATTERN)))]
     starts = pattern.bit_starts(wholecircuit.FIRST_RISE, len(bits), first_clock=FIRST_CLOCK)
     lead = wholecircuit.FIRST_RISE + FIRST_CLOCK * pattern.CLOCK_PERIOD - starts[0]
     stop = starts[-1] + lead + 2 * pattern.CLOCK_PERIOD + 1e-6
@@ -49,7 +51,9 @@ def main():
     offset = measure.kept_decision_offset(time, wave["v(q)"], bits, starts, lead,
                                           pattern.CLOCK_PERIOD, half)
     decisions = np.asarray(starts) + offset
-    eye = measure.eye_opening(measure.sample_at(time, wave["vavg"] - wave["venv"], decisions), bits)
+    differences = measure.sample_at(time, wave["vavg"] - wave["venv"], decisions)
+    eye = measure.eye_opening(differences, bits)
+    tolerance.write_decisions(folder / tolerance.DECISIONS, decisions, bits, differences)
     # The trim holds vavg - venv at trim minus the leakage gap.
     comparator = (found["comparator_offset_mv"] - found["settle_gap_mv"]) * 1e-3
 
@@ -66,6 +70,8 @@ def main():
     print(f"kick_mv = {kick_v * 1e3:.3f}")
     print(f"settle_residual_mv = {residual * 1e3:.3f}")
     print(f"kept_decision_us = {offset * 1e6:.2f}")
+    print(f"reltol = {wholecircuit.reltol():g}")
+    print(f"trtol = {wholecircuit.TRTOL:g}")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,9 @@ vdd vdd 0 {vdd}
 vclk clk 0 0
 rrfp rfp 0 10meg
 rrfn rfn 0 10meg
-xdetector vdd 0 rfp rfn vavg venv envelope_detector
+xdetector vdd 0 rfp rfn vavg venv ibias envelope_detector
 xfilter 0 venv vavg averaging_filter
-xpreamp vdd 0 clk vavg venv outp outn comparator_preamp
+xpreamp vdd 0 clk ibias vavg venv outp outn comparator_preamp
 * small-signal probe of the venv node, which the loop holds only below a few hertz
 iprobe 0 venv dc 0 ac 1
 
@@ -20,9 +20,10 @@ set num_threads=1
 op
 let detector_current_na = -1e9 * i(vdd)
 let vb_v = v(xdetector.vb)
+let vbf_v = v(xdetector.vbf)
 let vavg_v = v(vavg)
 let venv_v = v(venv)
-print detector_current_na vb_v vavg_v venv_v
+print detector_current_na vb_v vbf_v vavg_v venv_v
 
 * HEADROOM
 * drain-source voltage above saturation, mV

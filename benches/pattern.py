@@ -66,8 +66,7 @@ def main():
     half = vdd / 2
 
     # BITS
-    strobes = measure.crossings(time, wave["v(valid)"], half, "rising")
-    data = (measure.sample_at(time, wave["v(data)"], strobes) > half).astype(int)
+    strobes, data = measure.strobed_data(time, wave["v(valid)"], wave["v(data)"], half)
     errors = measure.bit_errors(strobes, data, bits, starts, pattern.BIT_PERIOD, LATENCY, skip=counted)
 
     # EYE AT THE KEPT DECISIONS
@@ -101,6 +100,8 @@ def main():
     print(f"gain_mv_per_pct = {measure.gain_per_pct(eye.eye, carrier.mi) * 1e3:.3f}")
     print(f"settle_residual_mv = {residual * 1e3:.3f}")
     print(f"start_level_v = {found['settle_base_v'] + found['settle_offset_mv'] * 1e-3:.6f}")
+    print(f"reltol = {wholecircuit.reltol():g}")
+    print(f"trtol = {wholecircuit.TRTOL:g}")
 
 
 if __name__ == "__main__":

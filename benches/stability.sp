@@ -14,9 +14,9 @@ rrfn rfn 0 10meg
 
 * LOOP, BROKEN AT THE TAIL GATE
 * gate side is x, filter side is y; vi and ii are the two injections
-xdet vdd 0 rfp rfn x venv envelope_detector
+xdet vdd 0 rfp rfn x venv ibias envelope_detector
 xfilt 0 venv y averaging_filter
-xpre vdd 0 clk y venv outp outn comparator_preamp
+xpre vdd 0 clk ibias y venv outp outn comparator_preamp
 vi x y dc 0 ac {1-inject}
 ii 0 x dc 0 ac {inject}
 

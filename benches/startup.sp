@@ -35,8 +35,9 @@ echo operating_vavg_v = $vavg_op
 echo tail_current_na = $tail_na
 
 tran 1u 50.1m 0 1u
-meas tran vavg_end find v(xdut.vavg) at=50m
-meas tran vavg_before find v(xdut.vavg) at=45m
+* one clock period each, since the preamp kicks vavg at every edge
+meas tran vavg_end avg v(xdut.vavg) from=49.99m to=50m
+meas tran vavg_before avg v(xdut.vavg) from=44.99m to=45m
 let drift_mv = 1000 * abs(vavg_end - vavg_before)
 let error_mv = 1000 * abs(vavg_end - $vavg_op)
 print drift_mv

@@ -118,3 +118,43 @@ run that covers it. "Delivered" names what this version of the project runs.
      - The assembled top cell, with the clock buffer, is to be extracted with coupling
        capacitance and the binding pattern rows run on that netlist.
      - Not built yet: listed with the layout in signoff/pending.
+   * - R14
+     - The reference and replica that set vb gave 7.1 of the 7.2 mV rms at the comparator
+       input (.noise of venv - vavg, 20 Hz to 1 MHz, tt), because the gate bias took vb
+       through 100 kOhm only. At 1% MI that is about one sigma per half-eye, which the
+       noiseless transient benches never show.
+     - Loses errors_1pct_typical on silicon, and the stretch BER row
+     - vb reaches the gates through a filter of 10 pF and a weak-inversion device held at
+       V_DS = 0 whose gate follows a replica, about 60 pS, so its corner (0.9 to 1.3 Hz over
+       the corners) tracks I_ref rather than leakage. The reference devices are four times
+       larger. A timer holds the filter shorted for the first 10 ms after power-up.
+     - Delivered: comparator_input_noise at every corner with bias_noise_mv_rms printed
+       beside it (noise bench), the planted fault gate_bias_unfiltered that ties the gates
+       to vb and fails that row, and startup_settle at every corner.
+   * - R15
+     - The carrier drives microamperes through C_in into nodes that nanoamperes bias. At
+       reltol 1e-3 the residuals pumped about 0.4 nA into vb and every whole-circuit record
+       left its settled level. At 1e-5 a record was converged but cost 7 CPU-seconds per
+       simulated microsecond.
+     - No whole-circuit row could be judged
+     - The benches run at reltol 1e-5 and trtol 70, and make tolerance reruns one short
+       margin record at a tenth of that reltol. The comparator takes its bias from the
+       detector's reference, which removed 48 of its 56 devices, and the reference's unit
+       devices are merged.
+     - Delivered: make tolerance and the CPU table in the design notes, the reltol and
+       trtol printed by the pattern and margin benches, errors_1pct_typical in CI.
+   * - R16
+     - Dropping the pseudo-resistor's junction areas moves the ss_cold start-up error only
+       from 3.04 to 2.99 mV, because C_avg charges through the channel, so the planted
+       start-up fault is not caught.
+     - A planted fault no longer guards its row
+     - None to the design, which is right. The fault stays in as a listed miss, and a
+       circuit fault in the new gate-bias path is added.
+     - Listed in signoff/pending; gate_bias_unfiltered guards comparator_input_noise.
+   * - R17
+     - At ff_hot the comparator's offset sigma (3.0 mV, 8 samples), its input noise
+       (0.53 mV), the loop's crossover (325 Hz) and the logic's current (24.7 nA) were over
+       their budgets.
+     - Degrades margin when hot
+     - With the corners, after the first circuit is judged in CI.
+     - Open: the corner table in the design notes gives the present figures.

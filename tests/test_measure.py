@@ -341,3 +341,33 @@ def test_settled_level_window_shorter_than_a_period_raises():
     time = np.linspace(0, 1e-6, 1001)
     with pytest.raises(ValueError, match="shorter"):
         measure.settled_level(time, time, time, 0.0, 5e-9)
+
+
+def test_strobed_data_reads_the_middle_of_each_pulse():
+    time = np.linspace(0, 60e-6, 6001)
+    valid = np.where(((time > 10e-6) & (time < 20e-6)) | ((time > 30e-6) & (time < 40e-6)), 1.8, 0.0)
+    # data changes together with each rising edge of valid, as the logic drives it
+    data = np.where((time > 10e-6) & (time < 30e-6), 1.8, 0.0)
+    rises, bits = measure.strobed_data(time, valid, data, 0.9)
+    assert rises == pytest.approx([10e-6, 30e-6], abs=2e-8)
+    assert bits.tolist() == [1, 0]
+    assert measure.strobed_data(time, valid, 1.8 - data, 0.9)[1].tolist() == [0, 1]
+
+
+def test_strobed_data_leaves_out_a_pulse_cut_by_the_end():
+    time = np.linspace(0, 35e-6, 3501)
+    valid = np.where(((time > 10e-6) & (time < 20e-6)) | (time > 30e-6), 1.8, 0.0)
+    rises, bits = measure.strobed_data(time, valid, valid, 0.9)
+    assert rises == pytest.approx([10e-6], abs=2e-8)
+    assert bits.tolist() == [1]
+    # the bit that the cut pulse carried has no strobe, so a count of the bits fails
+    with pytest.raises(ValueError, match="no valid strobe for bit 1"):
+        measure.match_strobes(rises, [0.0, 20e-6], 20e-6, -10e-6)
+
+
+def test_strobed_data_without_pulses_fails_the_count():
+    time = np.linspace(0, 35e-6, 3501)
+    rises, bits = measure.strobed_data(time, np.zeros_like(time), np.zeros_like(time), 0.9)
+    assert rises.size == 0 and bits.size == 0
+    with pytest.raises(ValueError, match="no valid strobe for bit 0"):
+        measure.match_strobes(rises, [0.0], 20e-6, -10e-6)

@@ -49,6 +49,25 @@ def crossings(time, signal, level, edge):
 
 # BIT ERRORS
 
+def strobed_data(time, valid, data, level):
+    """Rising edge of each valid pulse and data at the pulse's middle.
+
+    data changes on the same clock edge that raises valid, so it is read halfway
+    through the pulse rather than at its edge. A pulse that the end of the record
+    cuts is left out, and the caller's strobe count then decides whether the record
+    was long enough. Any other pulse without both edges fails.
+    """
+    rises = crossings(time, valid, level, "rising")
+    falls = crossings(time, valid, level, "falling")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    if rises.size == falls.size + 1 and valid[-1] > level:
+        rises = rises[:-1]
+    if rises.size != falls.size or np.any(falls <= rises):
+        raise ValueError(f"{rises.size} valid pulses start but {falls.size} end")
+    bits = (sample_at(time, data, (rises + falls) / 2) > level).astype(int)
+    return rises, bits
+
+
 def match_strobes(strobe_times, bit_starts, bit_period, latency, skip=0):
     """Index of the one valid strobe that reports each bit after the first `skip`.
 

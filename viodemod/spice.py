@@ -147,7 +147,7 @@ def settle_sources(venv, vavg, base=0.0, offset=0.0, gap=0.0, trim="0"):
     """Sources that hold venv and vavg, vavg above venv by `trim` millivolts less the gap.
 
     Bench switches connect them until settle_release: the search never lets go, and a record
-    lets go 1 ns after its operating point, which therefore is the search's held state.
+    lets go 1 us after its operating point, which therefore is the search's held state.
     venv is held through 100 kOhm, far below the node's impedance at the envelope's rates
     yet far above it at the carrier, so that venv keeps its carrier ripple as in the record.
     """

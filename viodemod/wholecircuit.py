@@ -4,16 +4,26 @@ Everything runs in one simulator process so that a mismatch sample keeps its dra
 search through the record to the comparator's trim.
 """
 
+import os
+
 from . import pattern, spice
 
 FIRST_RISE = 5e-6
 RESET_RELEASE = 3e-6
 CLOCK_EDGE = 5e-9
-MAX_STEP = 0.35e-9  # 32 points a carrier period; coarser steps pump charge into the gate bias
-# ngspice's default. Under the carrier it pumps a false current into vb that drifts venv
-# away (design notes); 1e-5 removes it but makes a pattern run over an hour and a margin
-# sample over half an hour, so the tighter value waits for cheaper runs (signoff/pending).
-RELTOL = 1e-3
+MAX_STEP = 0.35e-9  # 32 points a carrier period
+# The carrier drives microamperes through C_in into gates whose bias nanoamperes set, and the
+# Newton residuals there pump a false current into the gate-bias filter. At 1e-4 the kept
+# decisions move by 6 mV; 1e-5 is within 1 mV of 1e-6 (make tolerance, design notes).
+RELTOL = 1e-5
+# The truncation test tightens with reltol. trtol 70 gives back the step that 1e-4 had;
+# ngspice would force 1 in decks with d_cosim, so it is set there too.
+TRTOL = 70
+
+
+def reltol():
+    """RELTOL, or a multiple of it that make tolerance sets."""
+    return RELTOL * float(os.environ.get("VIODEMOD_RELTOL_SCALE", "1"))
 TRIM_STEPS = 12
 TRIM_SPAN_MV = 40.0
 TRIM_DECISION = 9e-6  # q read 4 us after the first rising edge
@@ -41,7 +51,8 @@ venvelope envelope 0 {pattern.pwl_text(envelope_points)}
 """
 
 
-def search_control(amplitude, step=MAX_STEP):
+def search_control(amplitude, step=None):
+    step = step or MAX_STEP
     return f"""
 * TANK CALIBRATION
 alterparam search_on = 1
@@ -68,15 +79,16 @@ echo emf_mean_v = $emf
 """
 
 
-GUARD = 0.3  # V of venv from the settled level, beyond any eye: the record stops and fails
+GUARD = 0.5  # V of venv from the settled level, beyond the 600 mV eye: the record stops and fails
 
 
-def record_control(stop, vectors, level=None, step=MAX_STEP):
+def record_control(stop, vectors, level=None, step=None):
     """The record, from the settled level: a number, or None for the search's own result.
 
     A record whose venv runs past GUARD from the settled level stops early and reads as
     truncated, which saves the rest of its CPU time.
     """
+    step = step or MAX_STEP
     if level is None:
         limits = ['let lowest = $base + $next * 1e-3 - {g}', 'let highest = $base + $next * 1e-3 + {g}']
     else:
@@ -87,7 +99,8 @@ def record_control(stop, vectors, level=None, step=MAX_STEP):
 alterparam search_on = 0
 alterparam clock_on = 1
 alterparam settle_hold = 1
-alterparam settle_release = 1e-9
+* let go once the tank has built up (about 19 of its time constants), not at the operating point
+alterparam settle_release = 1e-6
 reset
 save {' '.join(vectors)}
 {limits}
@@ -166,12 +179,11 @@ xdut vdd 0 rfp rfn clk q demodulator
 {carrier(envelope_points)}
 {spice.settle_sources('xdut.venv', 'xdut.vavg', given['settle_base_v'], given['settle_offset_mv'], given['settle_gap_mv'], trim='trim')}
 .ic v(q)=0
-* The carrier drives tens of microamperes through C_in into nodes that nanoamperes bias;
-* at reltol 1e-3 the residuals there add up to about 0.4 nA into vb (design notes).
-.options reltol={RELTOL:g}
+.options reltol={reltol():g} trtol={TRTOL:g}
 
 .control
 set num_threads=1
+set xtrtol={TRTOL:g}
 {chr(10).join(control)}
 .endc
 .end

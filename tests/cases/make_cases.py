@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -11,6 +12,29 @@ def pair_rows(times, columns):
     return "".join(
         "".join(f" {time:.8e} {column[row]:.8e}" for column in columns) + " \n"
         for row, time in enumerate(times))
+
+
+# integrated .noise figures (V rms): device totals, the parts that split them, and the sum
+NOISE_DEVICES = {
+    "onoise_total.m.xdetector.xm1.msky130_fd_pr__nfet_01v8": 0.3e-3,
+    "onoise_total.m.xdetector.xm1.msky130_fd_pr__nfet_01v8.id": 0.2e-3,
+    "onoise_total.m.xdetector.xm1.msky130_fd_pr__nfet_01v8.1overf": 0.22e-3,
+    "onoise_total.m.xdetector.xmna.msky130_fd_pr__nfet_01v8": 0.4e-3,
+    "onoise_total.m.xdetector.xmna.msky130_fd_pr__nfet_01v8.1overf": 0.39e-3,
+    "onoise_total_r.xdetector.xrbp.rbody": 0.09e-3,
+    "onoise_total_r.xdetector.xrbp.rbody_thermal": 0.09e-3,
+    "onoise_total_r.xdetector.xrbp.rhead": 0.04e-3,
+    "onoise_total_r.xdetector.xrbp.rhead_1overf": 0.0,
+    "onoise_total.m.xpreamp.xm1.msky130_fd_pr__nfet_01v8": 0.12e-3,
+}
+
+
+def noise_case():
+    total = math.sqrt(sum(value ** 2 for name, value in NOISE_DEVICES.items()
+                          if name.endswith(("nfet_01v8", "rbody", "rhead"))))
+    names = ["onoise_total", "inoise_total", *NOISE_DEVICES]
+    values = [total, 2.5e-3, *NOISE_DEVICES.values()]
+    return " ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in values) + "\n"
 
 
 def cases():
@@ -35,6 +59,7 @@ def cases():
         "wave_backwards.txt": STAMP + lines[0] + lines[2] + lines[1],
         "log_good.txt": STAMP + log,
         "log_failed.txt": STAMP + log + "tplh_0_0            =  failed\n",
+        "noise_contributions.txt": STAMP + noise_case(),
     }
 
 
