@@ -35,8 +35,8 @@ xm3r sr sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * resistance follows U_T / I_ref rather than leakage. It conducts exponentially while vbf
 * is below vb, which is the start-up direction. It and its replica sit in a p-well on vb
 * inside deep n-well, so that no junction from vbf leaks to vss.
-xmrf vbf yn vb vb sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 60 pS at V_DS = 0
-xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, corner near 1 Hz
+xmrf vbf yn vb vb sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 50 pS at V_DS = 0
+xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, corner 0.6 to 0.8 Hz
 xrbp g1 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, far above 1/(w C_in)
 xrbn g2 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 

@@ -125,9 +125,10 @@ run that covers it. "Delivered" names what this version of the project runs.
        noiseless transient benches never show.
      - Loses errors_1pct_typical on silicon, and the stretch BER row
      - vb reaches the gates through a filter of 10 pF and a weak-inversion device held at
-       V_DS = 0 whose gate follows a replica, about 60 pS, so its corner (0.9 to 1.3 Hz over
-       the corners) tracks I_ref rather than leakage. The reference devices are four times
-       larger. A timer holds the filter shorted for the first 10 ms after power-up.
+       V_DS = 0 whose gate follows a replica, about 50 pS, so its corner (0.6 to 0.8 Hz over
+       the corners) tracks I_ref rather than leakage. The reference devices are four to
+       sixteen times larger. A timer holds the filter shorted for the first 10 to 20 ms
+       after power-up.
      - Delivered: comparator_input_noise at every corner with bias_noise_mv_rms printed
        beside it (noise bench), the planted fault gate_bias_unfiltered that ties the gates
        to vb and fails that row, and startup_settle at every corner.
@@ -141,8 +142,9 @@ run that covers it. "Delivered" names what this version of the project runs.
        margin record at a tenth of that reltol. The comparator takes its bias from the
        detector's reference, which removed 48 of its 56 devices, and the reference's unit
        devices are merged.
-     - Delivered: make tolerance and the CPU table in the design notes, the reltol and
-       trtol printed by the pattern and margin benches, errors_1pct_typical in CI.
+     - Delivered: errors_1pct_typical in CI, the reltol and trtol printed by the pattern
+       and margin benches, the CPU table in the design notes, and make tolerance, which
+       still moves the decisions by 2.0 mV against 1 mV (open, listed in signoff/pending).
    * - R16
      - Dropping the pseudo-resistor's junction areas moves the ss_cold start-up error only
        from 3.04 to 2.99 mV, because C_avg charges through the channel, so the planted

@@ -79,7 +79,7 @@ echo emf_mean_v = $emf
 """
 
 
-GUARD = 0.5  # V of venv from the settled level, beyond the 600 mV eye: the record stops and fails
+GUARD = 0.6  # V of venv from the settled level, beyond the 600 mV eye: the record stops and fails
 
 
 def record_control(stop, vectors, level=None, step=None):

@@ -23,33 +23,40 @@ twice per bit whether venv lies below vavg, and the logic keeps one decision per
 
 ## Results
 
-Schematic figures from `signoff sim`, one bench at a time. No row has been judged on an
-extracted layout, because the core is not drawn yet. signoff/pending lists every open item.
+Schematic figures from `signoff sim`, one bench and corner at a time, at reltol 1e-5 and
+trtol 70. No row has been judged on an extracted layout, because the core is not drawn yet.
+signoff/pending lists every open item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
-| bit errors, 1% MI, 200 mV | 0 | no figure (open) | | | pattern, schematic |
-| bit errors, 3% MI, 200 and 600 mV | 0 | no figure (open) | no figure (open) | no figure (open) | pattern, schematic |
-| supply current, 200 mV (nA) | at most 150 | no figure (open) | | | pattern, schematic |
-| mismatch margin, 40 samples | 39 of 40 | | no figure (open) | | margin, schematic |
-| start-up error at 50 ms (mV) | at most 50 | 0.7 | 3.2 | 0.1 | startup, schematic |
-| self-bias loop phase margin (deg) | at least 60 | 160 | 154 | 131 | stability, schematic |
+| bit errors, 1% MI, 200 mV | 0 | 0 | | | pattern, schematic |
+| bit errors, 3% MI, 200 mV | 0 | 0 | 0 | 0 | pattern, schematic |
+| bit errors, 3% MI, 600 mV | 0 | no lock (open) | see note | no lock (open) | pattern, schematic |
+| eye at 1% MI, 200 mV (mV) | | 12.1 | | | pattern, schematic |
+| noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.14 | 1.07 | noise, schematic, .noise estimate |
+| bias network's share of that noise (mV rms) | | 0.125 | 0.125 | 0.100 | noise, schematic, .noise estimate |
+| supply current, 1% MI, 200 mV (nA) | at most 150 | 130.4 | | | pattern, schematic and kit cells |
+| mismatch margin, 40 samples at 3% MI | 39 of 40 | | 2 of 2 run | | margin, schematic |
+| start-up error at 50 ms (mV) | at most 50 | 1.6 | 3.0 | 0.16 | startup, schematic |
+| self-bias loop phase margin (deg) | at least 60 | 157 | 152 | 127 | stability, schematic |
 | logic bench failures | 0 | 0 | | | logic, RTL |
 | unknown outputs after reset | 0 | 0 | | | logic, RTL |
-| detector and preamp current, no carrier (nA) | | 86.1 | 66.9 | 107.3 | operating, schematic |
-| envelope bandwidth (kHz) | 25 to 100 | 36.4 | 26.4 | 62.0 | operating, schematic |
-| logic current, 20-bit record (nA) | at most 20 | 17.8 | 14.9 | 24.7 | logic current script, kit cells |
+| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic |
+| envelope bandwidth (kHz) | 25 to 100 | 33.9 | 30.5 | 50.4 | operating, schematic |
 
-The whole circuit does not yet demodulate in CI: at ngspice's default tolerance the carrier
-pumps a false current into the detector's gate bias, venv drifts from its settled level and
-the record stops before the logic locks. A tolerance of 1e-5 removes the drift, and two
-mismatch samples at ss_cold then meet the margin (eyes of 38.2 and 49.5 mV, schematic, margin
-bench outside CI), but a pattern run then takes over an hour (design notes, "Failures met and
-their fixes").
+The 1% eye at tt is 10 times the noise at the comparator input, so a chip with the noise of
+the .noise estimate errs far less often than the noiseless transient benches could show.
+The supply current is 114.3 nA of analog and 16.1 nA of logic (the synthesised bit_recovery
+as kit cell transistors on the same clock and decisions). The two mismatch samples at
+ss_cold gave eyes of 45.8 and 46.8 mV against comparator offsets of 1.9 and 2.0 mV. At 600 mV
+the logic does not lock within the preamble at tt and ff_hot, because the first decision
+after a data edge can read either bit when the envelope is large. The ss_cold run at 600 mV
+was made with a latch that was not kept (0 errors). The whole-circuit records are converged to
+2.0 mV only (make tolerance, design notes), which is open.
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The core
 is not drawn yet, so no figure is extracted. The design notes give the operating points,
-the corner table and the failures met on the way.
+the corner table, the tolerance and CPU figures and the failures met on the way.
 
 ## Ports
 
@@ -87,7 +94,8 @@ make test                    # pytest, then signoff run on every configuration i
 
 Other targets: `make size` (gm/ID and delay tables, sizes for the netlists), `make mc VDD=1.6
 CORNER=ss TEMP=0` (the 40-sample mismatch bench), `make phase` (the data-to-clock phase sweep,
-outside CI), `make logic` (the logic's own benches).
+outside CI), `make tolerance` (two short margin records at the benches' reltol and at a tenth
+of it), `make logic` (the logic's own benches).
 
 ## Tools
 

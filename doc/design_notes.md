@@ -2,119 +2,175 @@
 
 ## Detector
 
-The pair M1/M2 (nfet_01v8, 12/1 um) is a current source whose gates sit at vb from a replica
-of M1 on M3. The replica carries I_ref from the reference, so the no-carrier current of each
-half is twelve times I_ref and does not depend on the thresholds of M5 or on vdd. M5
-(pfet_01v8_lvt, 12/2 um) is the tail, with its gate on vavg. The loop through the averaging
-filter moves vavg until M5 carries exactly the pair's current, so with a carrier vavg falls
-and venv stays in range.
+The pair M1/M2 (nfet_01v8, 12/1 um) is a current source whose gates sit at the bias of a
+replica of M1 on M3. The replica carries I_ref from the reference, so the no-carrier current
+of each half is about thirteen times I_ref and does not depend on the thresholds of M5 or
+on vdd. M5 (pfet_01v8_lvt, 12/2 um) is the tail, with its gate on vavg. The loop through the
+averaging filter moves vavg until M5 carries exactly the pair's current, so with a carrier
+vavg falls and venv stays in range.
 
 The reference is a self-cascode beta multiplier with no resistor. A weak-inversion pair with
-a ratio of 8 puts U_T ln 8 across the bottom device of a self-cascode pair (6 x 20 um under
-3 x 20 um, W = 1.25 um), which therefore runs in moderate inversion, so the current follows
-mu Cox U_T^2 rather than the thresholds. A 50 fF capacitor from vdd kicks the start-up node
-during the supply ramp, and the off-state leakage of a wide pfet keeps a dead reference from
-staying dead.
+a ratio of 8 (4/8 um against 32/8 um) puts U_T ln 8 across the bottom device of a
+self-cascode pair (6 x 20 um under 3 x 20 um, W = 1 um), which therefore runs in moderate
+inversion, so the current follows mu Cox U_T^2 rather than the thresholds. The pfet mirrors
+are 2/16 um. These sizes are four to sixteen times the areas of the first circuit, for
+flicker noise. A 50 fF capacitor from vdd kicks the start-up node during the supply ramp,
+and the off-state leakage of a wide pfet keeps a dead reference from staying dead. One more
+mirror output feeds I_ref to the comparator's preamp (port ibias).
+
+### Gate bias
+
+The replica node vb reaches the pair's gates through a low-pass filter, vbf, and then
+through 100 kOhm to each gate. The filter is 10 pF of cap_mim_m3_1 and one nfet (1/20 um)
+held at V_DS = 0. Its gate sits on yn, one V_GS of a replica device (240/1 um) above vb, and
+that replica sits in the replica branch itself, so it carries I_ref and costs no current.
+The filter device therefore conducts I_ref / 4800 at the replica's V_GS, and its resistance
+follows U_T / I_ref rather than leakage. Both devices sit in a p-well on vb inside deep
+n-well, so no junction from vbf leaks to vss. The filter's corner (AC from vb to vbf,
+operating point, schematic) is 0.83 Hz at tt, 0.66 Hz at ss_cold and 0.63 Hz at ff_hot,
+against loop crossovers of 14, 3.8 and 274 Hz.
+
+A filter that slow would leave vbf tens of millivolts short 50 ms after power-up. A timer
+therefore shorts it during start-up: the supply ramp kicks fs high through 5 pF, I_ref / 10
+discharges it, and while fs is above vb a 4/0.5 um nfet connects vbf to vb. The short opens
+10 to 20 ms after the ramp (ff_hot start-up record, schematic: fs falls through vb + 0.4 V near 15 ms) and is
+fully off at V_GS = -vb once fs reaches vss. It draws no current in operation.
 
 The averaging filter is one diode-connected pfet_01v8_lvt, drawn as four 16 um sections on
 one gate, and 5 pF of cap_mim_m3_1. It conducts through its channel when venv is above vavg,
 which is the start-up polarity, and through its drain-well junction the other way. Its well
 sits on venv.
 
-The comparator (preamp and latch) runs its input pair from a continuous tail with its own
-resistorless reference, so that the pair's source and drains do not move with the clock.
+## Noise at the comparator input
+
+From the noise bench (.noise of venv - vavg, 20 Hz to 1 MHz, loop closed, preamp on, no
+carrier, schematic). The bias network is the reference, the replica, the gate-bias filter,
+R_b and the comparator's bias mirror, summed from the device contributions that ngspice
+lists (viodemod/noise.py). The eye is the tt pattern run at 1% MI and 200 mV.
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| total (mV rms) | 1.197 | 1.141 | 1.072 | 1.5 (row), 1 at tt (plan) |
+| bias network (mV rms) | 0.125 | 0.125 | 0.100 | 0.5 |
+| first circuit, total (mV rms) | 7.35 | 8.33 | 4.48 | |
+
+The pair, its degeneration and the tail M5 now give almost all of the total, so the plan's
+1 mV at tt is missed by 0.2 mV. That part is the shot noise of the detector on C_venv
+(about 0.75 q V_A / C_venv), which only a larger C_venv lowers, at the cost of envelope
+bandwidth. The 1% eye at tt (12.1 mV, pattern bench) is 10.1 times the total, above the
+8 sigma of the plan. Integrated from 1 Hz instead of 20 Hz (same bench, outside CI) the bias network gives 0.30,
+0.39 and 0.10 mV and the totals are 1.24, 1.22 and 1.08 mV, so the band below 20 Hz adds
+little.
 
 ## Comparator
 
-The preamp's pair (nfet_01v8, 2/8 um) and its tail run continuously, biased by a
-resistorless reference inside the preamp, and the clock only resets the integrating
-outputs. A clocked tail was tried first: its source node moved about 160 mV each cycle,
-and through the pair's gate-source capacitance (about 29 fF at 10 nA, a third of Cox W L
-even in weak inversion) venv stepped 20 mV at each rising edge. The latch fires on the
-falling preamp outputs through lvt pfet inputs, finishes with a dynamic node that falls
-only once one latch node is high and the other low, pulls the preamp outputs back to vdd,
-and writes an SR stage that holds q while clk is low.
+The preamp's pair (nfet_01v8, 2/8 um) and its tail run continuously, and the clock only
+resets the integrating outputs. A clocked tail was tried first: its source node moved about
+160 mV each cycle, and through the pair's gate-source capacitance (about 29 fF at 10 nA, a
+third of Cox W L even in weak inversion) venv stepped 20 mV at each rising edge. The tail
+(24/10 um) mirrors a 6.2/10 um diode that the detector's I_ref feeds, so the preamp has 8
+devices instead of 56. The latch fires on the falling preamp outputs through lvt pfet
+inputs, finishes with a dynamic node that falls only once one latch node is high and the
+other low, pulls the preamp outputs back to vdd, and writes an SR stage that holds q while
+clk is low.
 
-Block benches (benches/comparator_*.sp), schematic, input common mode 0.8 V, vdd - 0.45 V
-and vdd - 0.25 V:
+Block benches (benches/comparator_*.sp), schematic, input common mode vdd - 0.45 V, ibias
+from a pfet mirror at 2.45, 1.9 and 3.1 nA (the reference before its last resize):
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| decision time for 0.5 mV (us) | 1.21 / 1.15 / 1.14 | 1.77 / 1.72 / 1.69 | 0.82 / 0.78 / 0.77 |
-| current with clock buffer (nA) | 21.8 / 22.4 / 22.2 | 22.4 / 21.6 / 22.1 | 37 |
-| kick at venv, through 30 MOhm and 120 fF (mV) | 0.015 / 0.020 / 0.029 | 0.034 / 0.042 / 0.064 | 0.007 / 0.010 / 0.015 |
-| input noise, .noise estimate (mV rms) | 0.38 | 0.31 | 0.53 |
-| offset sigma, untrimmed (mV) | 1.5 (8 samples) | 1.10 (20 samples) | 3.0 (8 samples) |
+| figure | tt | ss_cold | ff_hot | first circuit (tt / ss_cold / ff_hot) |
+|---|---|---|---|---|
+| decision time for 0.5 mV (us) | 1.06 | 1.76 | 0.59 | 1.15 / 1.72 / 0.78 |
+| current with clock buffer and ibias (nA) | 22.4 | 20.7 | 41.6 | 22.4 / 21.6 / 37 |
+| kick at venv, through 30 MOhm and 120 fF (mV) | 0.020 | 0.041 | 0.012 | 0.020 / 0.042 / 0.010 |
+| input noise, .noise estimate (mV rms) | 0.38 | 0.31 | 0.51 | 0.38 / 0.31 / 0.53 |
 
-Open on the comparator: the ff_hot offset and noise are over budget, because the lvt latch
-inputs trip after about 0.2 V of preamp drop there against 0.5 V at ss_cold. The reference
-inside the preamp takes milliseconds to settle after a supply ramp, spreads the tail current
-with 16% sigma under mismatch, and is most of the whole circuit's CPU time per step.
-In a block deck the latch rings under trapezoidal integration and shows false microampere
-currents, which gear integration removes. The whole-circuit benches still use trapezoidal
-integration, because gear moved the detector's rectified current by 37% at the same step.
-The drift of venv that this ringing was once suspected of was numerical (below).
+The untrimmed offset sigma was not rerun in the block bench, which has no mismatch switch.
+In the margin bench (two samples at ss_cold) the comparator's offset was 1.91 and 2.03 mV.
+The ff_hot current is over the 25 nA budget because the tail follows I_ref, and it is left
+for the corners. In a block deck the latch rings under trapezoidal integration and shows
+false microampere currents while clk is high after a decision, which stop at the falling
+clock edge.
 
 ## Corner table
 
 From `signoff sim signoff/viodemod.toml operating` at each corner, schematic, no carrier,
 loop closed, with the comparator's preamp on venv and vavg. Headroom is the drain-source
 voltage above saturation. The bandwidth is the -3 dB point of the venv impedance above the
-loop's corner.
+loop's corner. I_ref is the current of the reference's pfet diode. The eye and current
+rows come from the pattern runs of the sign-off run below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| detector and preamp current (nA) | 86.1 | 66.9 | 107.3 |
-| pair current, no carrier (nA) | 64.7 | 49.4 | 83.2 |
-| vb (V) | 0.876 | 0.964 | 0.749 |
-| vavg (V) | 1.439 | 1.111 | 1.776 |
-| venv resistance (MOhm) | 25.5 | 32.2 | 16.5 |
-| envelope bandwidth (kHz) | 36.4 | 26.4 | 62.0 |
-| headroom M1 / M3 / M5 (mV) | 1001 / 352 / 314 | 638 / 395 / 448 | 1390 / 290 / 146 |
-| gm/ID M1 / M5 (1/V) | 27.3 / 19.8 | 30.1 / 21.0 | 23.8 / 18.2 |
-| venv - vavg from leakage (uV) | 238 | 0.1 | 1255 |
+| I_ref (nA) | 2.22 | 2.00 | 2.46 |
+| detector and preamp current (nA) | 79.3 | 75.5 | 85.7 |
+| pair current, no carrier (nA) | 58.8 | 57.5 | 62.5 |
+| vb = vbf (V) | 0.868 | 0.975 | 0.722 |
+| vavg (V) | 1.443 | 1.104 | 1.791 |
+| venv resistance (MOhm) | 27.8 | 28.2 | 20.4 |
+| envelope bandwidth (kHz) | 33.9 | 30.5 | 50.4 |
+| headroom M1 / M3 / M5 (mV) | 1009 / 349 / 310 | 626 / 400 / 454 | 1416 / 277 / 134 |
+| gm/ID M1 / M5 (1/V) | 27.4 / 19.9 | 30.0 / 20.8 | 23.9 / 18.6 |
+| venv - vavg from leakage (uV) | -0.07 | 0.12 | 0.00 |
+| gate-bias filter corner (Hz) | 0.83 | 0.66 | 0.63 |
+| loop crossover (Hz) / phase margin (deg) | 14.1 / 157 | 3.8 / 152 | 274 / 127 |
+| start-up error at 50 ms (mV) | 1.6 | 3.0 | 0.16 |
+| noise at the comparator input (mV rms) | 1.20 | 1.14 | 1.07 |
 
-The loop's phase margin (stability bench, schematic) is 160, 154 and 131 degrees at tt,
-ss_cold and ff_hot, with crossovers of 16, 4.1 and 325 Hz. The comparator's input pair
-couples venv to vavg and adds phase lead, so the margin is above 90 degrees. The ff_hot
-crossover is above the 300 Hz budget by 8%. The start-up error at 50 ms is 0.7, 3.2 and
-0.1 mV at tt, ss_cold and ff_hot (startup bench, schematic).
+## Tolerance
 
-The eye comes from one pattern run with a behavioural comparator in place of the
-transistor one, at tt, 200 mV, 1% MI: 16.7 mV, centred 5.5 mV from zero, with 1 bit error,
-amplitude 200.0 mV and MI 1.000% measured at rfp/rfn, and 106 nA of analog current. That
-run is not a sign-off figure, since the comparator was ideal. With the transistor comparator
-no pattern run has given an eye yet (below).
+The whole-circuit decks run at reltol 1e-5 and trtol 70 with a 0.35 ns maximum step, and
+print both. `make tolerance` runs the first five bits of the margin pattern (125 us, samples
+1 and 2 at ss_cold, 3% MI, schematic) at that reltol and at 1e-6, and prints the largest
+change of vavg - venv at the kept decisions.
 
-The .noise estimate at venv (noise bench, tt, 20 Hz to 1 MHz) is 7.4 mV rms.
+| record | change (mV) | decisions at 1e-5 / 1e-6 (mV) |
+|---|---|---|
+| sample 1 | 2.00 | 36.7 / 36.0, 37.4 / 36.3, 38.1 / 36.6, 28.5 / 26.7, -30.6 / -32.6 |
+| sample 2 | 1.72 | 36.4 / 35.8, 37.1 / 36.1, 37.7 / 36.4, 28.5 / 27.0, -30.8 / -32.5 |
+
+The change grows along the record, the same for 1 and 0 bits, so it is a drift of the
+level rather than of the eye: the carrier's numerical pump still charges the gate-bias
+filter at 1e-5 and the filter, which has no DC path but its device of about 19 GOhm, integrates it.
+The tolerance is therefore not shown converged, and it stays open. These runs were made with
+a 21-device latch that was tried and not kept (below); the latch does not enter the drift.
+
+Runs that led to these settings (first three bits of margin sample 1 at ss_cold without
+mismatch, 60 us, schematic, vavg - venv at the three kept 1 decisions):
+
+| reltol, trtol, maximum step | decisions (mV) | vbf moved (uV) | CPU (s) |
+|---|---|---|---|
+| 1e-4, 7, 0.35 ns | 37.5 / 39.7 / 40.6 | 292 | 169 |
+| 1e-5, 7, 0.35 ns | 31.8 / 34.1 / 34.4 | 18 | 408 |
+| 1e-6, 7, 0.35 ns | 31.3 / 33.5 / 33.7 | -11 | 656 |
+| 1e-5, 70, 0.35 ns | 32.0 / 34.4 / 34.7 | 35 | 173 |
+| 1e-6, 70, 0.35 ns | 31.7 / 34.0 / 34.3 | 15 | 431 |
+| 1e-5, 70, 0.5 ns | 32.1 / 34.5 / 35.0 | 46 | 170 |
+| 1e-5, 200, 0.7 ns | 34.3 / 37.4 / 38.4 | 200 | 87 |
+
+The next steps are a larger filter capacitance, which lowers the drift in proportion (a 2000 um2
+gate capacitor under the MIM brings it to 24 pF) but needs a longer start-up short
+(at ss_cold vavg was 28 mV off at 50 ms with the present timer), or reltol 3e-6, which costs
+1.6 times the CPU time of 1e-5 (3 us record, profile).
 
 ## CPU time
 
-Measured on this machine, one thread per run, schematic:
+Measured on this machine, one thread per run, schematic, reltol 1e-5, trtol 70. A step
+evaluates about 85 devices, and each step takes three Newton iterations at 32 steps a
+carrier period.
 
-| run | CPU time |
-|---|---|
-| pattern, settled-level search | about 2.5 min |
-| pattern, record of 20 bits at 0.35 ns steps, with the transistor comparator | about 15 min |
-| pattern, whole run at reltol 1e-4 (tt) | 33.5 min (34.6 min wall) |
-| pattern, whole run at reltol 1e-5 | over 60 min (stopped by the simulator limit) |
-| margin, one sample | about 11 min |
-| margin, one sample at reltol 1e-5 (ss_cold) | about 37 min wall, six runs sharing 8 cores |
-| startup, one corner | about 6 min |
-| stability, one corner | about 20 s |
-| logic benches | under 1 s |
-| pytest | about 50 s wall |
+| run | CPU time | budget |
+|---|---|---|
+| pattern, tt, 1% MI, search and record | 18.4 min | 15 min |
+| pattern, ss_cold, 3% MI | 18.2 min | 15 min |
+| margin, one sample at ss_cold (search, record, trim) | 10.4 min | 5 min |
+| startup, one corner | about 7 min | |
+| stability, noise, operating, one corner | under 30 s | |
+| logic benches | under 1 s | |
 
-The record stops as soon as venv leaves its settled level by 0.3 V, so a failing run takes
-only the search and a few microseconds. With every pattern and margin run stopping that
-way, .ci/run in a fresh clone took 56 minutes on 8 cores: 43 for the spec check, 10 for the
-faults, and the rest for the set-up and pytest. At commit ae20bb7 (default reltol) it took 33 minutes,
-with SIGNOFF OPEN. The whole CI run has not been timed with passing
-pattern runs. At reltol 1e-5, which the carrier needs (below), it would take about
-9 x 65 + 40 x 37 CPU-minutes, near 2,000 CPU-minutes or 4 hours on 8 cores, against the
-plan's budget of 120 CPU-minutes. The steps are set by the truncation error at about
-0.1 ns, and the comparator's own reference (about 50 long devices) is a third of the
-devices evaluated at each step.
+The pattern run is 23% over its budget and a margin sample twice over. The latch is half of
+the device evaluations at each step: a 21-device latch cut the transient's CPU time by 40%
+but was not kept (below). The whole CI run has about 630 CPU-minutes of benches, which is
+near 80 minutes on 8 cores against the plan's 60.
 
 ## Failures met and their fixes
 
@@ -154,7 +210,8 @@ devices evaluated at each step.
   the replica dominate, because vb reaches venv with a gain of about 118 through the pair
   and the high-impedance node. C_vb was raised from 0.5 to 4 pF, which filters the white
   part above 1.4 kHz. The flicker part needs a filter below the loop's high-pass corner,
-  which the start-up time limits, and larger reference devices. This is open.
+  which the start-up time limits, and larger reference devices. The gate-bias filter and
+  its start-up short (Detector) did both, below.
 - **The planted junction fault is no longer caught.** Dropping the junction areas of the
   pseudo-resistor (tests/faults/pseudo_resistor_no_junctions.patch) leaves the start-up
   error at ss_cold at 2.99 mV against 3.04 mV, because the start-up charge now flows through
@@ -202,6 +259,56 @@ devices evaluated at each step.
   sharing 8 cores, so no
   pattern figure exists yet at the tolerance that removes the pump. At about 7 CPU-seconds
   per simulated microsecond, a CI run would take about 4 hours on 8 cores (CPU time,
-  above), so the decks still run at the default reltol and the pattern and margin rows
-  stay open. This is the next item to close: fewer devices per step (the preamp's
-  reference stacks), or a detector whose vb is less sensitive.
+  above), so the decks still ran at the default reltol. The comparator's own reference
+  was removed and the decks now run at reltol 1e-5 and trtol 70 (Tolerance, CPU time).
+- **Bias noise through the gate bias.** With vb taken to the gates through 100 kOhm and 4 pF
+  on vb, the noise bench gave 7.35 mV rms at tt, 7.1 mV of it from the reference and the
+  replica (half from the flicker of the 1/2 um weak-inversion unit). vb now reaches the
+  gates through the 10 pF filter above, and the reference devices are larger. The total is
+  1.20 mV at tt with 0.125 mV from the bias network.
+- **Narrow pfet for a small current.** A first filter took its bias current from a separate
+  pfet mirror output 0.42/20 um. At ss it stops BSIM4's parameter check ("Pclm is not
+  positive"), as the narrow long nfet did, and at tt it gave 3.6 nA where the width ratio
+  said 0.4 nA, from the narrow-width effect. The filter device's gate now comes from a
+  replica in the replica branch, which needs no extra current.
+- **ngspice's gmin pulled vbf down.** With the filter device's body on vss, the 1 pS that
+  ngspice puts across each junction pulled vbf 2.4 mV below vb with one device and 33 mV
+  with three in series. Lowering gmin to 1e-15 fixed the offset but the operating point of
+  the whole circuit then failed at reltol 1e-5. The filter device and its replica now sit in
+  a p-well on vb inside deep n-well, which gives no junction voltage at vbf and no offset
+  (46 uV at tt, operating point).
+- **Larger reference, higher current.** Lengthening the weak-inversion pair from 2 to 8 um
+  raised I_ref from 2.45 to 3.1 nA at tt. The self-cascode devices went from 1.25 to 1 um
+  wide, which gives 2.22, 2.00 and 2.46 nA at tt, ss_cold and ff_hot, a flatter spread than
+  before (0.71 to 1.33 times tt).
+- **Filter too slow for start-up.** With the corner near 1 Hz and no short, vavg was 38.6 mV
+  from its operating point at 50 ms at ss_cold and still moved 1.8 mV in the last 5 ms
+  (startup bench), so the row failed as still moving. The timer short (fs) fixed it: 1.6,
+  3.0 and 0.16 mV at tt, ss_cold and ff_hot.
+- **Start-up read on a clock edge.** The startup bench read vavg at 45 and 50 ms, which are
+  falling clock edges, and one ff_hot run read a 1.2 mV kick of the preamp there and failed
+  as still moving. It now averages vavg over the clock period before each instant.
+- **The charge pump moved to vbf.** The filter's node has no DC path but the filter device,
+  so the carrier's numerical pump now integrates there. Over a 60 us margin record at
+  ss_cold (first 3 bits, schematic, without mismatch), vbf moved 292 uV at reltol 1e-4, 18 uV at
+  1e-5 and -11 uV at 1e-6 (trtol 7), and the decisions at reltol 1e-4 were 6 mV off those at
+  1e-6. At 1e-5 they were within 0.7 mV. The truncation test matters as well: with trtol 200
+  vbf moved 200 uV and the decisions 4 mV. trtol 70 at reltol 1e-5 moved vbf 35 uV and the
+  decisions stayed within 0.5 mV of reltol 1e-6 at trtol 70 and within 1.0 mV of reltol 1e-6
+  at trtol 7. The benches use reltol 1e-5 and trtol 70.
+- **Device bypass.** ngspice's bypass option saved 17% of the CPU time but moved the
+  decisions by 13 mV, because it skips the detector's devices whose voltages change little
+  at each step. It is not used.
+- **Data read at the valid edge.** The pattern bench read data at the rising edge of valid,
+  but the logic changes data on the same clock edge, so the bridges' 5 ns edges gave a
+  random bit. The tt and ss_cold runs at reltol 1e-5 reported 6 errors while q had been
+  right at every decision. The bench now reads data halfway through each valid pulse; the
+  same records then gave no error. The 8 errors of the earlier run at reltol 1e-4 are
+  likely the same fault.
+- **A smaller latch with an erratic trim.** A 21-device latch (an nfet equalizer for reset,
+  its supply taken from clk) met the block benches at every corner (decision time 0.95,
+  1.38 and 0.55 us) and cut the whole circuit's transient CPU time by 40%. In the margin
+  bench, though, its trim search gave comparator offsets of -18.5 to +18.3 mV over the first
+  nine samples, and the same sample's trim gave -11.4 mV with 50 ns steps and +20 mV (the end
+  of the span) with 1 ns steps, against 1.9 and 2.0 mV with the first latch. Its decision is
+  a race at the moment its supply comes on, which the step decides. The first latch is kept.
