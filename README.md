@@ -23,19 +23,20 @@ twice per bit whether venv lies below vavg, and the logic keeps one decision per
 
 ## Results
 
-Schematic figures from `signoff sim`, one bench and corner at a time, at reltol 1e-5 and
-trtol 70. No row has been judged on an extracted layout, because the core is not drawn yet.
+Schematic figures from the `signoff run` of .ci/run on a fresh clone, at reltol 1e-5 and
+trtol 70, except the noise, start-up, stability and operating rows, which come from
+`signoff sim` of the same benches. No row has been judged on an extracted layout, because the core is not drawn yet.
 signoff/pending lists every open item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
 | bit errors, 1% MI, 200 mV | 0 | 0 | | | pattern, schematic |
 | bit errors, 3% MI, 200 mV | 0 | 0 | 0 | 0 | pattern, schematic |
-| bit errors, 3% MI, 600 mV | 0 | no lock (open) | see note | no lock (open) | pattern, schematic |
-| eye at 1% MI, 200 mV (mV) | | 12.1 | | | pattern, schematic |
+| bit errors, 3% MI, 600 mV | 0 | no lock (open) | 0 | no lock (open) | pattern, schematic |
+| eye at 1% MI, 200 mV (mV) | | 12.5 | | | pattern, schematic |
 | noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.14 | 1.07 | noise, schematic, .noise estimate |
 | bias network's share of that noise (mV rms) | | 0.125 | 0.125 | 0.100 | noise, schematic, .noise estimate |
-| supply current, 1% MI, 200 mV (nA) | at most 150 | 130.4 | | | pattern, schematic and kit cells |
+| supply current, 1% MI, 200 mV (nA) | at most 150 | 130.4 | 125.8 (3% MI) | 181.8 (3% MI) | pattern, schematic and kit cells |
 | mismatch margin, 40 samples at 3% MI | 39 of 40 | | 2 of 2 run | | margin, schematic |
 | start-up error at 50 ms (mV) | at most 50 | 1.6 | 3.0 | 0.16 | startup, schematic |
 | self-bias loop phase margin (deg) | at least 60 | 157 | 152 | 127 | stability, schematic |
@@ -46,12 +47,11 @@ signoff/pending lists every open item.
 
 The 1% eye at tt is 10 times the noise at the comparator input, so a chip with the noise of
 the .noise estimate errs far less often than the noiseless transient benches could show.
-The supply current is 114.3 nA of analog and 16.1 nA of logic (the synthesised bit_recovery
+At tt the supply current is 114.3 nA of analog and 16.1 nA of logic (the synthesised bit_recovery
 as kit cell transistors on the same clock and decisions). The two mismatch samples at
 ss_cold gave eyes of 45.8 and 46.8 mV against comparator offsets of 1.9 and 2.0 mV. At 600 mV
 the logic does not lock within the preamble at tt and ff_hot, because the first decision
-after a data edge can read either bit when the envelope is large. The ss_cold run at 600 mV
-was made with a latch that was not kept (0 errors). The whole-circuit records are converged to
+after a data edge can read either bit when the envelope is large. The whole-circuit records are converged to
 2.0 mV only (make tolerance, design notes), which is open.
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The core

@@ -46,7 +46,7 @@ sits on venv.
 From the noise bench (.noise of venv - vavg, 20 Hz to 1 MHz, loop closed, preamp on, no
 carrier, schematic). The bias network is the reference, the replica, the gate-bias filter,
 R_b and the comparator's bias mirror, summed from the device contributions that ngspice
-lists (viodemod/noise.py). The eye is the tt pattern run at 1% MI and 200 mV.
+lists (viodemod/noise.py).
 
 | figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
@@ -57,8 +57,8 @@ lists (viodemod/noise.py). The eye is the tt pattern run at 1% MI and 200 mV.
 The pair, its degeneration and the tail M5 now give almost all of the total, so the plan's
 1 mV at tt is missed by 0.2 mV. That part is the shot noise of the detector on C_venv
 (about 0.75 q V_A / C_venv), which only a larger C_venv lowers, at the cost of envelope
-bandwidth. The 1% eye at tt (12.1 mV, pattern bench) is 10.1 times the total, above the
-8 sigma of the plan. Integrated from 1 Hz instead of 20 Hz (same bench, outside CI) the bias network gives 0.30,
+bandwidth. The 1% eye at tt (12.5 mV, pattern bench in the sign-off run) is 10.4 times the
+total, above the 8 sigma of the plan. Integrated from 1 Hz instead of 20 Hz (same bench, outside CI) the bias network gives 0.30,
 0.39 and 0.10 mV and the totals are 1.24, 1.22 and 1.08 mV, so the band below 20 Hz adds
 little.
 
@@ -96,8 +96,8 @@ clock edge.
 From `signoff sim signoff/viodemod.toml operating` at each corner, schematic, no carrier,
 loop closed, with the comparator's preamp on venv and vavg. Headroom is the drain-source
 voltage above saturation. The bandwidth is the -3 dB point of the venv impedance above the
-loop's corner. I_ref is the current of the reference's pfet diode. The eye and current
-rows come from the pattern runs of the sign-off run below.
+loop's corner. I_ref is the current of the reference's pfet diode. The eye and supply
+current rows come from the pattern runs of the sign-off run of .ci/run (schematic).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -115,6 +115,14 @@ rows come from the pattern runs of the sign-off run below.
 | loop crossover (Hz) / phase margin (deg) | 14.1 / 157 | 3.8 / 152 | 274 / 127 |
 | start-up error at 50 ms (mV) | 1.6 | 3.0 | 0.16 |
 | noise at the comparator input (mV rms) | 1.20 | 1.14 | 1.07 |
+| eye at 3% MI, 200 mV (mV) | 42.8 | 50.0 | 23.3 |
+| eye at 1% MI, 200 mV (mV) / over the noise | 12.5 / 10.4 | not run | not run |
+| supply current at 3% MI, 200 mV (nA) | 130.1 | 125.8 | 181.8 |
+
+Against the plan's budgets, M5's headroom at ff_hot (134 mV) is under 150 mV, and the
+comparator's current at ff_hot is over 25 nA, both left for the corners. The pair's current
+stays within 0.98 and 1.06 times its tt value, well inside 0.6 to 1.6. The 1% figures at
+ss_cold and ff_hot belong to the stretch row, which the sign-off run prints.
 
 ## Tolerance
 
