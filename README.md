@@ -37,7 +37,7 @@ signoff/pending lists every open item.
 | noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.14 | 1.07 | noise, schematic, .noise estimate |
 | bias network's share of that noise (mV rms) | | 0.125 | 0.125 | 0.100 | noise, schematic, .noise estimate |
 | supply current, 1% MI, 200 mV (nA) | at most 150 | 130.4 | 125.8 (3% MI) | 181.8 (3% MI) | pattern, schematic and kit cells |
-| mismatch margin, 40 samples at 3% MI | 39 of 40 | | 2 of 2 run | | margin, schematic |
+| mismatch margin, 40 samples at 3% MI | 39 of 40 | | 40 of 40 | | margin, schematic |
 | start-up error at 50 ms (mV) | at most 50 | 1.6 | 3.0 | 0.16 | startup, schematic |
 | self-bias loop phase margin (deg) | at least 60 | 157 | 152 | 127 | stability, schematic |
 | logic bench failures | 0 | 0 | | | logic, RTL |
@@ -48,10 +48,11 @@ signoff/pending lists every open item.
 The 1% eye at tt is 10 times the noise at the comparator input, so a chip with the noise of
 the .noise estimate errs far less often than the noiseless transient benches could show.
 At tt the supply current is 114.3 nA of analog and 16.1 nA of logic (the synthesised bit_recovery
-as kit cell transistors on the same clock and decisions). The two mismatch samples at
-ss_cold gave eyes of 45.8 and 46.8 mV against comparator offsets of 1.9 and 2.0 mV. At 600 mV
-the logic does not lock within the preamble at tt and ff_hot, because the first decision
-after a data edge can read either bit when the envelope is large. The whole-circuit records are converged to
+as kit cell transistors on the same clock and decisions). The 40 mismatch samples at
+ss_cold all met the margin (sign-off run), with eyes of 45.2 to 55.5 mV and comparator offsets
+of -1.4 to 6.1 mV. At 600 mV the logic does not lock within the preamble at tt and ff_hot,
+because the first decision after a data edge can read either bit when the envelope is large.
+The whole-circuit records are converged to
 2.0 mV only (make tolerance, design notes), which is open.
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The core
