@@ -30,7 +30,7 @@ def main():
     mi = float(env["mi"])
 
     # No preamble here: the pattern's own edges find the decision phase. make tolerance
-    # keeps only the first bits, a record of about 100 us.
+    # keeps only the first bits, a record of about 125 us.
     bits = pattern.MARGIN_PATTERN[:int(os.environ.get("VIODEMOD_MARGIN_BITS", len(pattern.MARGIN_PATTERN)))]
     starts = pattern.bit_starts(wholecircuit.FIRST_RISE, len(bits), first_clock=FIRST_CLOCK)
     lead = wholecircuit.FIRST_RISE + FIRST_CLOCK * pattern.CLOCK_PERIOD - starts[0]

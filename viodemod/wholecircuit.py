@@ -14,7 +14,7 @@ CLOCK_EDGE = 5e-9
 MAX_STEP = 0.35e-9  # 32 points a carrier period
 # The carrier drives microamperes through C_in into gates whose bias nanoamperes set, and the
 # Newton residuals there pump a false current into the gate-bias filter. At 1e-4 the kept
-# decisions move by 6 mV; 1e-5 is within 1 mV of 1e-6 (make tolerance, design notes).
+# decisions move by 6 mV against 1e-6; at 1e-5 still by 2 mV over 125 us (make tolerance).
 RELTOL = 1e-5
 # The truncation test tightens with reltol. trtol 70 gives back the step that 1e-4 had;
 # ngspice would force 1 in decks with d_cosim, so it is set there too.
@@ -24,6 +24,8 @@ TRTOL = 70
 def reltol():
     """RELTOL, or a multiple of it that make tolerance sets."""
     return RELTOL * float(os.environ.get("VIODEMOD_RELTOL_SCALE", "1"))
+
+
 TRIM_STEPS = 12
 TRIM_SPAN_MV = 40.0
 TRIM_DECISION = 9e-6  # q read 4 us after the first rising edge
