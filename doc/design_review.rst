@@ -3,7 +3,8 @@ Design review of the plan
 
 The plan was reviewed before any design work by reading and hand calculation, without
 simulation. A second reading of the plan and the specification added four cases
-(R10 to R13). Each line gives the failing case, its severity, the fix and the test or
+(R10 to R13). R14 to R17 came from simulating the first circuit, and R18 from the pattern
+runs at 600 mV. Each line gives the failing case, its severity, the fix and the test or
 run that covers it. "Delivered" names what this version of the project runs.
 
 .. list-table::
@@ -100,8 +101,10 @@ run that covers it. "Delivered" names what this version of the project runs.
      - With no carrier, q toggles on noise, acquisition can lock on either phase, and a
        lock on the wrong phase would never be corrected.
      - Loses every bit until a reset
-     - After lock, three successive changes on the kept edge move the phase. A single
-       event never does.
+     - After lock, three successive changes on the kept edge move the phase, and so does a
+       change on the kept edge one clock after a change on the lead edge (see R18). A
+       single wrong kept decision never moves a lock; a wrong lead decision followed by a
+       right one does, at the rate of decision errors.
      - Delivered: the logic bench adds random decisions before the preamble at every
        phase and envelope time constant.
    * - R12
@@ -160,3 +163,13 @@ run that covers it. "Delivered" names what this version of the project runs.
      - Degrades margin when hot
      - With the corners, after the first circuit is judged in CI.
      - Open: the corner table in the design notes gives the present figures.
+   * - R18
+     - At 600 mV the envelope rises within 0.5 us of a data edge and falls a clock later,
+       so rising and falling bits first appear on different decision phases and the phase
+       rule never locked at tt and ff_hot.
+     - Loses errors_3pct_corners at 600 mV
+     - A change on the kept edge three clocks after a change on the lead edge keeps the
+       phase during acquisition and counts toward lock. A change on the kept edge one clock
+       after a change on the lead edge moves the phase, locked or not.
+     - Delivered: the logic bench's records with a fast rise and a slow fall (and the
+       reverse) at every phase, and errors_3pct_corners at 600 mV at every corner.

@@ -10,7 +10,8 @@ module bit_recovery (
     output logic locked
 );
 
-    // Successive transitions on the lead edge that lock the phase during acquisition
+    // Transitions that lock the phase during acquisition: on the lead edge, or on the kept
+    // edge where it confirms the phase
     localparam int unsigned LOCK_COUNT = 2;
 
     // Successive transitions on the kept edge that move the phase after lock.
@@ -25,7 +26,8 @@ module bit_recovery (
     // took it. The bit it carries is the one in progress one period before that decision,
     // at valid rise minus 15 us.
 
-    // Five flops run after lock (after_kept, lead, data, track_count) and five are gated
+    // Six flops run after lock (after_kept, lead, data, lead_changed, track_count) and six
+    // are gated
     logic gated_clk;
     logic [1:0] reset_pipe;              // gated
     logic reset_n_sync;
@@ -34,10 +36,13 @@ module bit_recovery (
     logic lead;                          // decision taken at the last lead edge
     logic [1:0] track_count;
     logic [1:0] acquire_count;           // gated, as is locked
+    logic lead_changed;                  // the last lead edge saw a change
+    logic lead_changed_before;           // gated: so did the lead edge before it
 
     logic at_kept_edge;
     logic kept_change;
     logic lead_change;
+    logic late_confirm;
     logic move_phase;
 
     // CLOCK GATE
@@ -68,8 +73,20 @@ module bit_recovery (
     assign kept_change = at_kept_edge && (q != lead);
     assign lead_change = !at_kept_edge && (q != data);
 
+    // A large carrier step can show up at the lead edge when the amplitude rises and only
+    // at the kept edge when it falls, so the two polarities of one record disagree about
+    // where new bits first appear. A kept change three clocks after a lead change, with
+    // none in between, is the falling edge of such a record: the lead edge already saw the
+    // rising ones, and the kept edge is the one a bit later that sees both. Acquisition
+    // keeps its phase for it. A kept change one clock after a lead change means that the
+    // kept edge already sees the next bit, and the phase moves, locked or not. A lone wrong
+    // decision on the lead edge looks the same and costs a move, so a lock survives any
+    // single wrong kept decision but not a wrong lead decision followed by a right one.
+    assign late_confirm = lead_changed_before && !lead_changed;
+
     assign move_phase = kept_change &&
-                        (!locked || track_count == 2'(TRACK_COUNT - 1));
+                        (lead_changed ||
+                         (locked ? track_count == 2'(TRACK_COUNT - 1) : !late_confirm));
 
     // DECISION PATH
 
@@ -91,25 +108,43 @@ module bit_recovery (
 
     // PHASE TRACKING
 
+    // A lead change clears the count once the kept edge after it agrees
     always_ff @(negedge clk or negedge reset_n_sync)
-        if (!reset_n_sync)
+        if (!reset_n_sync) begin
+            lead_changed <= 1'b0;
             track_count <= 2'd0;
-        else if (!locked || lead_change || move_phase)
-            track_count <= 2'd0;
-        else if (kept_change)
-            track_count <= track_count + 2'd1;
+        end else begin
+            // A move turns this kept edge into a lead edge that changed
+            if (move_phase)
+                lead_changed <= 1'b1;
+            else if (!at_kept_edge)
+                lead_changed <= lead_change;
+
+            if (!locked || move_phase)
+                track_count <= 2'd0;
+            else if (kept_change)
+                track_count <= track_count + 2'd1;
+            else if (at_kept_edge && lead_changed)
+                track_count <= 2'd0;
+        end
 
     // ACQUISITION
 
     always_ff @(negedge gated_clk or negedge reset_n_sync)
         if (!reset_n_sync) begin
             acquire_count <= 2'd0;
+            lead_changed_before <= 1'b0;
             locked <= 1'b0;
         end else begin
-            if (kept_change)
+            if (move_phase)
                 acquire_count <= 2'd1;
-            else if (lead_change && acquire_count != 2'(LOCK_COUNT))
+            else if ((lead_change || kept_change) && acquire_count != 2'(LOCK_COUNT))
                 acquire_count <= acquire_count + 2'd1;
+
+            if (move_phase)
+                lead_changed_before <= 1'b0;
+            else if (!at_kept_edge)
+                lead_changed_before <= lead_changed;
 
             // Lock on a kept edge so that locked and after_kept rise together
             if (at_kept_edge && !kept_change && acquire_count == 2'(LOCK_COUNT))

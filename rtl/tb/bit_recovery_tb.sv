@@ -16,6 +16,7 @@ module bit_recovery_tb;
     localparam int PHASE_STEPS = 21;            // 0 to 10 us in 0.5 us steps
     localparam int TAU_COUNT = 4;               // 1.6, 3.2, 4.8 and 6.4 us
     localparam real TAU_STEP = 1600.0;
+    localparam real TAU_FAST = 400.0;           // a large carrier step, in one direction only
 
     logic clk = 1'b0;
     logic rst_n;                                // x until the first case drives it low
@@ -40,10 +41,11 @@ module bit_recovery_tb;
 
     // ANALOG CORE MODEL
 
-    // The envelope relaxes towards +1 (data 1) or -1 (data 0) with time constant tau,
-    // and the comparator decides its sign at each rising edge. Before the first data
-    // edge the comparator either holds 0 or returns random decisions.
-    real tau = 1600.0;
+    // The envelope relaxes towards +1 (data 1) or -1 (data 0) with time constant tau_rise
+    // or tau_fall, and the comparator decides its sign at each rising edge. Before the
+    // first data edge the comparator either holds 0 or returns random decisions.
+    real tau_rise = 1600.0;
+    real tau_fall = 1600.0;
     real envelope = 0.0;
     real envelope_time = 0.0;
     real envelope_target = 0.0;
@@ -52,6 +54,9 @@ module bit_recovery_tb;
     int noise_seed = 1;
 
     task automatic advance_envelope();
+        real tau;
+
+        tau = envelope_target > envelope ? tau_rise : tau_fall;
         envelope = envelope_target +
                    (envelope - envelope_target) * $exp(-($realtime - envelope_time) / tau);
         envelope_time = $realtime;
@@ -136,11 +141,12 @@ module bit_recovery_tb;
 
     // ONE CASE
 
-    task automatic run_case(input real phase, input real time_constant, input int pattern_id,
-                            input int seed);
+    task automatic run_case(input real phase, input real rise_constant, input real fall_constant,
+                            input int pattern_id, input int seed);
         int missing;
 
-        tau = time_constant;
+        tau_rise = rise_constant;
+        tau_fall = fall_constant;
         noise_enable = seed != 0;
         noise_seed = seed;
         data_active = 1'b0;
@@ -191,8 +197,9 @@ module bit_recovery_tb;
             case_failures++;
 
         if (case_failures != 0)
-            $display("fail: phase %0.1f us, tau %0.1f us, pattern %0d, seed %0d: %0d",
-                     phase / 1000.0, time_constant / 1000.0, pattern_id, seed, case_failures);
+            $display("fail: phase %0.1f us, tau %0.1f/%0.1f us, pattern %0d, seed %0d: %0d",
+                     phase / 1000.0, rise_constant / 1000.0, fall_constant / 1000.0, pattern_id,
+                     seed, case_failures);
         failures += case_failures;
     endtask
 
@@ -204,10 +211,22 @@ module bit_recovery_tb;
         runs = 0;
         for (int p = 0; p < PHASE_STEPS; p++)
             for (int t = 0; t < TAU_COUNT; t++) begin
-                run_case(p * 500.0, TAU_STEP * (t + 1), 0, 0);
-                run_case(p * 500.0, TAU_STEP * (t + 1), 0, 1000 + 7 * p + t);
-                run_case(p * 500.0, TAU_STEP * (t + 1), 1, 0);
-                run_case(p * 500.0, TAU_STEP * (t + 1), 1, 2000 + 7 * p + t);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_STEP * (t + 1), 0, 0);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_STEP * (t + 1), 0, 1000 + 7 * p + t);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_STEP * (t + 1), 1, 0);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_STEP * (t + 1), 1, 2000 + 7 * p + t);
+                runs += 4;
+            end
+
+        // ASYMMETRIC STEPS
+        // A fast rise and a slow fall (and the reverse) put the two polarities of a record
+        // on different clock edges at some phases.
+        for (int p = 0; p < PHASE_STEPS; p++)
+            for (int t = 0; t < TAU_COUNT; t++) begin
+                run_case(p * 500.0, TAU_FAST, TAU_STEP * (t + 1), 0, 0);
+                run_case(p * 500.0, TAU_FAST, TAU_STEP * (t + 1), 1, 3000 + 7 * p + t);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_FAST, 0, 0);
+                run_case(p * 500.0, TAU_STEP * (t + 1), TAU_FAST, 1, 4000 + 7 * p + t);
                 runs += 4;
             end
 

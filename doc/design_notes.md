@@ -320,3 +320,16 @@ near 80 minutes on 8 cores against the plan's 60.
   nine samples, and the same sample's trim gave -11.4 mV with 50 ns steps and +20 mV (the end
   of the span) with 1 ns steps, against 1.9 and 2.0 mV with the first latch. Its decision is
   a race at the moment its supply comes on, which the step decides. The first latch is kept.
+- **No lock at 600 mV.** At 600 mV and 3% MI the envelope rose within 0.5 us of a data edge
+  but fell a clock later, so at tt and ff_hot the rising bits first appeared on one decision
+  phase and the falling bits on the other. The phase rule moved the phase at each such edge,
+  never locked within the preamble, and the pattern bench found no valid strobe for the
+  first counted bit. bit_recovery now keeps its phase for a change on the kept edge three
+  clocks after a change on the lead edge with none between (the falling edge of such a
+  record) and counts it toward lock. A change on the kept edge one clock after a change on
+  the lead edge moves the phase, after lock too, because the kept decision then already
+  sees the next bit. The logic bench adds records with a fast rise and a slow fall, and the
+  reverse, at every phase. The pattern runs at 600 mV then gave no errors (eye 238 mV at tt
+  and 214 mV at ff_hot, schematic). The logic draws 26.7 nA instead of 16.1 nA on the same
+  tt, 1% MI decision stream (one more flop clocked after lock and nine more cells), over the
+  plan's 20 nA, and the supply current at tt, 1% MI is 141.0 nA.
