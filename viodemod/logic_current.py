@@ -17,6 +17,7 @@ POWER_PINS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 TOP_PORTS = ["clk", "rst_n", "q", "data", "valid", "locked"]
 CLOCK_INVERTER = "sky130_fd_sc_hd__clkinv_1"
 EDGE_TIME = 5e-9
+RELTOL = 1e-5
 CLOCK_SOURCE_OHMS = 1e3
 
 # The kit's cell netlists carry no junction areas. We give each device one contacted
@@ -267,6 +268,10 @@ def write_deck(path, netlist, period, q_edges, rst_release, stop, corner="tt", v
         f".include {cell_file}",
         f".include {netlist}",
         ".option scale=1e-6",
+        # At the default reltol the trapezoidal rule rang after one clock edge and left a
+        # false 14 uA for the last 4.5 us of a record (221 nA in place of 22). At 1e-5 the
+        # average agrees within 3% between trap and gear and for steps of 10 ns to 0.5 us.
+        f".option reltol={RELTOL:g}",
         f".temp {temp}",
         f".param vdd={vdd}",
         "",

@@ -29,6 +29,9 @@ def reltol():
 TRIM_STEPS = 12
 TRIM_SPAN_MV = 40.0
 TRIM_DECISION = 9e-6  # q read 4 us after the first rising edge
+# The latch regenerates in about 10 ns. With 50 ns steps it could settle on the wrong side and
+# the trim moved by up to 3 mV; at 2 ns it agrees with 0.5 ns steps within 0.05 mV.
+TRIM_MAX_STEP = 2e-9
 
 
 def clock_and_supply():
@@ -130,7 +133,7 @@ let middle = ($lo + $hi) / 2
 set middle = "$&middle"
 alterparam trim = $middle
 reset
-tran 10n {TRIM_DECISION + 1e-6:.4g} 0 50n
+tran 10n {TRIM_DECISION + 1e-6:.4g} 0 {TRIM_MAX_STEP:g}
 meas tran q_trim find v(q) at={TRIM_DECISION:.4g}
 let high = q_trim gt {vdd / 2:g}
 if high

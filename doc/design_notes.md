@@ -69,27 +69,53 @@ resets the integrating outputs. A clocked tail was tried first: its source node 
 160 mV each cycle, and through the pair's gate-source capacitance (about 29 fF at 10 nA, a
 third of Cox W L even in weak inversion) venv stepped 20 mV at each rising edge. The tail
 (24/10 um) mirrors a 6.2/10 um diode that the detector's I_ref feeds, so the preamp has 8
-devices instead of 56. The latch fires on the falling preamp outputs through lvt pfet
-inputs, finishes with a dynamic node that falls only once one latch node is high and the
-other low, pulls the preamp outputs back to vdd, and writes an SR stage that holds q while
-clk is low.
+devices instead of 56.
+
+The latch has 20 devices, two of them a local clock inverter. The preamp outputs drive two
+lvt pfets that charge the latch nodes l1 and l2, which a cross-coupled lvt nfet pair
+regenerates. There is no clocked supply or tail, so nothing but the lower preamp output can
+lift a latch node. While clk is low two nfets hold l1 and l2 at ground. The winning latch
+node writes the SR stage, and a precharged node dn then discharges through the side of the
+SR stage that is already low, which turns on two pfets that return the preamp outputs to
+vdd. The preamp therefore stays in its cascode range and does not kick venv. The SR stage's
+two pfets share one 0.42/15 um pfet that limits the current a write fights, which was 0.6 pC
+a write without it.
 
 Block benches (benches/comparator_*.sp), schematic, input common mode vdd - 0.45 V, ibias
-from a pfet mirror at 2.45, 1.9 and 3.1 nA (the reference before its last resize):
+from a pfet mirror at 2.45, 1.9 and 3.1 nA (the reference before its last resize). The
+first three rows come from copies of the timing bench with the 20-device latch. The kick
+and noise rows were measured with the 38-device latch that it replaced and were not rerun.
 
-| figure | tt | ss_cold | ff_hot | first circuit (tt / ss_cold / ff_hot) |
+| figure | tt | ss_cold | ff_hot | 38-device latch (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
-| decision time for 0.5 mV (us) | 1.06 | 1.76 | 0.59 | 1.15 / 1.72 / 0.78 |
-| current with clock buffer and ibias (nA) | 22.4 | 20.7 | 41.6 | 22.4 / 21.6 / 37 |
-| kick at venv, through 30 MOhm and 120 fF (mV) | 0.020 | 0.041 | 0.012 | 0.020 / 0.042 / 0.010 |
-| input noise, .noise estimate (mV rms) | 0.38 | 0.31 | 0.51 | 0.38 / 0.31 / 0.53 |
+| decision time for 0.5 mV (us) | 1.00 | 1.45 | 0.57 | 1.17 / 1.68 / 0.70 |
+| latch current, one write a cycle (nA) | 10.8 | 8.5 | 17.6 | 10.6 / 13.1 / 16.4 |
+| preamp, bias leg and clock buffer (nA) | 10.0 | 8.8 | 22.5 | 10.0 / 8.8 / 22.4 |
+| kick at venv, through 30 MOhm and 120 fF (mV) | | | | 0.020 / 0.041 / 0.012 |
+| input noise, .noise estimate (mV rms) | | | | 0.38 / 0.31 / 0.51 |
+
+The latch current includes the preamp tail current that flows through the pull-ups after
+the decision, about 9 nA for the rest of the high phase at tt. In the margin bench (first
+five bits of samples 1 and 2 at ss_cold) the kick at venv was 0.57 and 0.56 mV, as with the
+38-device latch.
 
 The untrimmed offset sigma was not rerun in the block bench, which has no mismatch switch.
-In the margin bench (two samples at ss_cold) the comparator's offset was 1.91 and 2.03 mV.
 The ff_hot current is over the 25 nA budget because the tail follows I_ref, and it is left
-for the corners. In a block deck the latch rings under trapezoidal integration and shows
-false microampere currents while clk is high after a decision, which stop at the falling
-clock edge.
+for the corners. In a block deck the 38-device latch rang under trapezoidal integration and
+showed false microampere currents while clk was high after a decision, which stopped at the
+falling clock edge.
+
+The trim search of the margin bench takes its decision with a 2 ns maximum step. The latch
+regenerates in about 10 ns, and with the earlier 50 ns step it could settle on the wrong
+side. The trim then moved by 1.3 mV at ff_hot and 1.4 mV in one ss_cold sample against a
+0.9 ns step, and the 38-device latch by 3.0 mV at ff_hot. At 2 ns the trim agrees with a
+0.5 ns step within 0.05 mV in both cases.
+
+The trim also depends on what the deck ran before it, for the same mismatch sample. Sample 2
+gave a raw trim of 1.19 mV after the search and the record of the margin bench and 2.86 mV
+in a deck that ran the trim alone from the same settled level, both at the 2 ns step. The
+cause is not found, so the comparator offsets of the margin bench carry about 2 mV of
+uncertainty. It is listed in signoff/pending.
 
 ## Corner table
 
@@ -155,10 +181,31 @@ mismatch, 60 us, schematic, vavg - venv at the three kept 1 decisions):
 | 1e-5, 70, 0.5 ns | 32.1 / 34.5 / 35.0 | 46 | 170 |
 | 1e-5, 200, 0.7 ns | 34.3 / 37.4 / 38.4 | 200 | 87 |
 
-The next steps are a larger filter capacitance, which lowers the drift in proportion (a 2000 um2
-gate capacitor under the MIM brings it to 24 pF) but needs a longer start-up short
-(at ss_cold vavg was 28 mV off at 50 ms with the present timer), or reltol 3e-6, which costs
-1.6 times the CPU time of 1e-5 (3 us record, profile).
+The source of the drift was found in a detector-only deck (ss_cold, steady carrier, venv and
+vavg held, 30 us, schematic). About 4.3 pA flows into vbf at reltol 1e-5, 0.72 pA at 1e-6
+and 0.23 pA at 1e-7, and a source holding vbf takes the same steady current, so vbf is not
+settling. The current is the same with R_b as an ideal 100 kOhm or 1 MOhm resistor, it
+vanishes when M1 and M2 take their gates from a buffer so that g1 and g2 see only linear
+capacitors, and it falls 11 times at half the carrier amplitude. It is therefore the
+numerical error of the pair's nonlinear gate charge under the carrier, which acts as a DC
+current at each gate and which R_b carries into vbf. The kit's res_high_po has no voltage
+coefficient in this model, so the resistor rectifies nothing. A larger R_b does not help, and
+splitting R_b with 2 pF at its middle lowered the current by only 25%. In the whole circuit
+the pump is 3 to 12 times larger than in the detector alone, for reasons not found.
+
+Attempts on the tolerance:
+
+1. reltol 1e-5 and trtol 70 for every whole-circuit deck (above): 2.0 mV over 125 us.
+2. Three times the filter capacitance on the same area (a second MIM, cap_mim_m3_2, stacked
+   on the first, and a 200/20 um thick-oxide pfet under them as a MOS capacitor, 34 pF in
+   all). The change of the decisions between reltol 1e-5 and 1e-6 fell from 0.81 to 0.33 mV
+   over a 120 us record without mismatch, and the noise rose by 0.5%. At ss_cold, though,
+   I_ref could not charge 34 pF before the start-up short opened, vbf was left 80 mV low,
+   and vavg was still 55 mV off at 50 ms. A 4 x I_ref charger switched by the timer left
+   vbf 13 mV above vb (start-up error 11.7 mV), and a follower from the replica gate passed
+   only I_ref / 8 (47 mV). Not kept. A charger that stops at vb's final level is the next step.
+3. Between reltol 1e-6 and 1e-7 the same record still moved by 1.16 mV, more than between
+   1e-5 and 1e-6, so comparing with 1e-6 understates the error of the benches' setting.
 
 ## CPU time
 
@@ -333,3 +380,19 @@ near 80 minutes on 8 cores against the plan's 60.
   and 214 mV at ff_hot, schematic). The logic draws 26.7 nA instead of 16.1 nA on the same
   tt, 1% MI decision stream (one more flop clocked after lock and nine more cells), over the
   plan's 20 nA, and the supply current at tt, 1% MI is 141.0 nA.
+- **A logic current ten times too high.** With the 20-device latch the pattern bench at tt
+  printed 221 nA of logic current. The logic's deck ran at ngspice's default reltol, and after
+  the last falling clock edge the trapezoidal rule rang and held a false 14 uA for the last
+  4.5 us of the record. The same decision stream gave 5 to 14 nA in every 10 us window before
+  it. The deck now runs at reltol 1e-5, where the average agrees within 3% between trap and
+  gear and for maximum steps of 10 ns to 0.5 us (22.2 to 22.7 nA on that stream, 18.0 to
+  18.1 nA on the stream of the earlier latch over its last 200 us). It costs about 2
+  CPU-minutes a pattern run.
+- **A 20-device latch.** The second attempt at a smaller latch has no clocked supply or
+  equalizer, so its decision is set by the preamp outputs alone. It decides 0.5 mV at every
+  corner, and a whole-circuit step costs 22 to 29% less CPU time than with the 38-device
+  latch. Its first SR stage, with hold pfets straight from vdd, drew 57 nA at tt because
+  each write fought a hold pfet for about 50 ns, and a 20 um long limiter failed BSIM4's
+  parameter check at ss (Pclm not positive), so the limiter is 15 um long. A 20 fF capacitor
+  between the latch nodes, tried to slow the regeneration for the trim, left both nodes at
+  0.55 V where the done node tripped on them, and was dropped.
