@@ -143,11 +143,12 @@ run that covers it. "Delivered" names what this version of the project runs.
      - No whole-circuit row could be judged
      - The benches run at reltol 1e-5 and trtol 70, and make tolerance reruns one short
        margin record at a tenth of that reltol. The comparator takes its bias from the
-       detector's reference, which removed 48 of its 56 devices, and the reference's unit
-       devices are merged.
+       detector's reference, which removed 48 of its 56 devices, the reference's unit
+       devices are merged, and the latch has 20 devices instead of 38.
      - Delivered: errors_1pct_typical in CI, the reltol and trtol printed by the pattern
        and margin benches, the CPU table in the design notes, and make tolerance, which
-       still moves the decisions by 2.0 mV against 1 mV (open, listed in signoff/pending).
+       still moves the decisions by 1.71 mV against 1 mV (open, listed in signoff/pending).
+       The error is that of the pair's gate charge under the carrier (design notes).
    * - R16
      - Dropping the pseudo-resistor's junction areas moves the ss_cold start-up error only
        from 3.04 to 2.99 mV, because C_avg charges through the channel, so the planted

@@ -159,14 +159,15 @@ change of vavg - venv at the kept decisions.
 
 | record | change (mV) | decisions at 1e-5 / 1e-6 (mV) |
 |---|---|---|
-| sample 1 | 2.00 | 36.7 / 36.0, 37.4 / 36.3, 38.1 / 36.6, 28.5 / 26.7, -30.6 / -32.6 |
-| sample 2 | 1.72 | 36.4 / 35.8, 37.1 / 36.1, 37.7 / 36.4, 28.5 / 27.0, -30.8 / -32.5 |
+| sample 1 | 1.71 | 36.6 / 36.0, 37.3 / 36.3, 37.9 / 36.7, 28.4 / 26.8, -30.8 / -32.5 |
+| sample 2 | 1.42 | 36.3 / 35.8, 36.9 / 36.1, 37.5 / 36.4, 28.4 / 27.0, -31.1 / -32.5 |
 
-The change grows along the record, the same for 1 and 0 bits, so it is a drift of the
-level rather than of the eye: the carrier's numerical pump still charges the gate-bias
-filter at 1e-5 and the filter, which has no DC path but its device of about 19 GOhm, integrates it.
-The tolerance is therefore not shown converged, and it stays open. These runs were made with
-a 21-device latch that was tried and not kept (below); the latch does not enter the drift.
+These runs use the 20-device latch and the 2 ns trim step (`make tolerance`, 31 CPU-minutes
+for the four records). The change grows along the record, the same for 1 and 0 bits, so it
+is a drift of the level rather than of the eye: the carrier's numerical pump still charges
+the gate-bias filter at 1e-5 and the filter, which has no DC path but its device of about
+19 GOhm, integrates it. The tolerance is therefore not shown converged, and it stays open.
+The same check with a 21-device latch that was not kept (below) gave 2.00 and 1.72 mV.
 
 Runs that led to these settings (first three bits of margin sample 1 at ss_cold without
 mismatch, 60 us, schematic, vavg - venv at the three kept 1 decisions):
