@@ -23,37 +23,37 @@ twice per bit whether venv lies below vavg, and the logic keeps one decision per
 
 ## Results
 
-Schematic figures from the `signoff run` of .ci/run on a fresh clone, at reltol 1e-5 and
-trtol 70, except the noise, start-up, stability and operating rows, which come from
-`signoff sim` of the same benches. No row has been judged on an extracted layout, because the core is not drawn yet.
-signoff/pending lists every open item.
+Schematic figures from the `signoff run` of .ci/run on a fresh clone of fc5dd8e (the
+20-device latch and its notes), at reltol 1e-5 and trtol 70. That run ended in SIGNOFF OPEN
+after 99 minutes on 8 cores. No row has been judged on an
+extracted layout, because the core is not drawn yet. signoff/pending lists every open item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
-| bit errors, 1% MI, 200 mV | 0 | 0 | | | pattern, schematic |
+| bit errors, 1% MI, 200 mV | 0 | 0 | 0 (stretch row) | 0 (stretch row) | pattern, schematic |
 | bit errors, 3% MI, 200 mV | 0 | 0 | 0 | 0 | pattern, schematic |
-| bit errors, 3% MI, 600 mV | 0 | no lock (open) | 0 | no lock (open) | pattern, schematic |
-| eye at 1% MI, 200 mV (mV) | | 12.5 | | | pattern, schematic |
+| bit errors, 3% MI, 600 mV | 0 | 0 | 0 | 0 | pattern, schematic |
+| eye at 1% MI, 200 mV (mV) | | 12.6 | 14.5 | 7.5 | pattern, schematic |
 | noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.14 | 1.07 | noise, schematic, .noise estimate |
 | bias network's share of that noise (mV rms) | | 0.125 | 0.125 | 0.100 | noise, schematic, .noise estimate |
-| supply current, 1% MI, 200 mV (nA) | at most 150 | 130.4 | 125.8 (3% MI) | 181.8 (3% MI) | pattern, schematic and kit cells |
+| supply current, 1% MI, 200 mV (nA) | at most 150 at tt | 133.5 | 127.7 | 190.9 | pattern, schematic and kit cells |
 | mismatch margin, 40 samples at 3% MI | 39 of 40 | | 40 of 40 | | margin, schematic |
-| start-up error at 50 ms (mV) | at most 50 | 1.6 | 3.0 | 0.16 | startup, schematic |
+| start-up error at 50 ms (mV) | at most 50 | 1.5 | 3.0 | 0.08 | startup, schematic |
 | self-bias loop phase margin (deg) | at least 60 | 157 | 152 | 127 | stability, schematic |
 | logic bench failures | 0 | 0 | | | logic, RTL |
 | unknown outputs after reset | 0 | 0 | | | logic, RTL |
-| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic |
-| envelope bandwidth (kHz) | 25 to 100 | 33.9 | 30.5 | 50.4 | operating, schematic |
+| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic (earlier run) |
+| envelope bandwidth (kHz) | 25 to 100 | 33.9 | 30.5 | 50.4 | operating, schematic (earlier run) |
 
 The 1% eye at tt is 10 times the noise at the comparator input, so a chip with the noise of
 the .noise estimate errs far less often than the noiseless transient benches could show.
-At tt the supply current is 114.3 nA of analog and 16.1 nA of logic (the synthesised bit_recovery
-as kit cell transistors on the same clock and decisions). The 40 mismatch samples at
-ss_cold all met the margin (sign-off run), with eyes of 45.2 to 55.5 mV and comparator offsets
-of -1.4 to 6.1 mV. At 600 mV the logic does not lock within the preamble at tt and ff_hot,
-because the first decision after a data edge can read either bit when the envelope is large.
-The whole-circuit records are converged to
-2.0 mV only (make tolerance, design notes), which is open.
+At tt the supply current is 111.3 nA of analog and 22.2 nA of logic (the synthesised
+bit_recovery as kit cell transistors on the same clock and decisions). The 40 mismatch
+samples at ss_cold all met the margin, with eyes of 45.4 to 55.5 mV and comparator offsets
+of -1.6 to 5.5 mV, which carry about 2 mV of uncertainty from the trim (design notes). The
+operating rows come from `signoff sim` of the operating bench before the latch was replaced;
+it does not involve the latch. The whole-circuit records are converged to 1.7 mV only
+(make tolerance, design notes), which is open.
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The core
 is not drawn yet, so no figure is extracted. The design notes give the operating points,

@@ -57,7 +57,7 @@ lists (viodemod/noise.py).
 The pair, its degeneration and the tail M5 now give almost all of the total, so the plan's
 1 mV at tt is missed by 0.2 mV. That part is the shot noise of the detector on C_venv
 (about 0.75 q V_A / C_venv), which only a larger C_venv lowers, at the cost of envelope
-bandwidth. The 1% eye at tt (12.5 mV, pattern bench in the sign-off run) is 10.4 times the
+bandwidth. The 1% eye at tt (12.6 mV, pattern bench in the sign-off run) is 10.5 times the
 total, above the 8 sigma of the plan. Integrated from 1 Hz instead of 20 Hz (same bench, outside CI) the bias network gives 0.30,
 0.39 and 0.10 mV and the totals are 1.24, 1.22 and 1.08 mV, so the band below 20 Hz adds
 little.
@@ -139,11 +139,11 @@ current rows come from the pattern runs of the sign-off run of .ci/run (schemati
 | venv - vavg from leakage (uV) | -0.07 | 0.12 | 0.00 |
 | gate-bias filter corner (Hz) | 0.83 | 0.66 | 0.63 |
 | loop crossover (Hz) / phase margin (deg) | 14.1 / 157 | 3.8 / 152 | 274 / 127 |
-| start-up error at 50 ms (mV) | 1.6 | 3.0 | 0.16 |
+| start-up error at 50 ms (mV) | 1.5 | 3.0 | 0.08 |
 | noise at the comparator input (mV rms) | 1.20 | 1.14 | 1.07 |
-| eye at 3% MI, 200 mV (mV) | 42.8 | 50.0 | 23.3 |
-| eye at 1% MI, 200 mV (mV) / over the noise | 12.5 / 10.4 | not run | not run |
-| supply current at 3% MI, 200 mV (nA) | 130.1 | 125.8 | 181.8 |
+| eye at 3% MI, 200 mV (mV) | 43.2 | 50.3 | 23.6 |
+| eye at 1% MI, 200 mV (mV) / over the noise | 12.6 / 10.5 | 14.5 / 12.7 | 7.5 / 7.0 |
+| supply current at 3% MI, 200 mV (nA) | 133.4 | 127.6 | 190.7 |
 
 Against the plan's budgets, M5's headroom at ff_hot (134 mV) is under 150 mV, and the
 comparator's current at ff_hot is over 25 nA, both left for the corners. The pair's current
@@ -210,23 +210,27 @@ Attempts on the tolerance:
 
 ## CPU time
 
-Measured on this machine, one thread per run, schematic, reltol 1e-5, trtol 70. A step
-evaluates about 85 devices, and each step takes three Newton iterations at 32 steps a
-carrier period.
+Measured on this machine with /usr/bin/time around `signoff sim`, one thread per run,
+schematic, reltol 1e-5, trtol 70, while other runs shared the cores. A step evaluates 66
+devices, and each step takes three Newton iterations at 32 steps a carrier period.
 
-| run | CPU time | budget |
-|---|---|---|
-| pattern, tt, 1% MI, search and record | 18.4 min | 15 min |
-| pattern, ss_cold, 3% MI | 18.2 min | 15 min |
-| margin, one sample at ss_cold (search, record, trim) | 10.4 min | 5 min |
-| startup, one corner | about 7 min | |
-| stability, noise, operating, one corner | under 30 s | |
-| logic benches | under 1 s | |
+| run | CPU time | budget | with the 38-device latch |
+|---|---|---|---|
+| pattern, ff_hot, 3% MI, search, record and logic deck | 16.8 min | 15 min | 18.2 to 18.4 min |
+| margin, one sample at ss_cold (search, record, trim), mean of 2 | 9.0 min | 5 min | 10.4 min |
+| make tolerance, four 125 us margin records | 31 min | | |
+| startup, one corner | about 7 min | | about 7 min |
+| stability, noise, operating, one corner | under 30 s | | |
+| logic benches | under 1 s | | |
 
-The pattern run is 23% over its budget and a margin sample twice over. The latch is half of
-the device evaluations at each step: a 21-device latch cut the transient's CPU time by 40%
-but was not kept (below). The whole CI run has about 630 CPU-minutes of benches, which is
-near 80 minutes on 8 cores against the plan's 60.
+The pattern run is 12% over its budget and a margin sample 80% over. The record is nine
+tenths of a margin sample, and its cost is set by the 0.35 ns step that the carrier needs
+over 286 us and by the detector's and reference's 30 devices, which evaluate at every step.
+The 20-device latch cut the cost of a whole-circuit step by 22 to 29%, but the logic-current
+deck at reltol 1e-5 added about 2 minutes to a pattern run and the trim's 2 ns step added
+to a margin sample. Device bypass (failures below) and a larger maximum step (tolerance runs
+above) did not help. The whole .ci/run on a fresh clone took 99 minutes on 8 cores (562
+CPU-minutes, the spec check 82 minutes and the planted faults 13), against the plan's 60.
 
 ## Failures met and their fixes
 
