@@ -36,16 +36,24 @@ xm3r sr sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * is below vb, which is the start-up direction. It and its replica sit in a p-well on vb
 * inside deep n-well, so that no junction from vbf leaks to vss.
 xmrf vbf yn vb vb sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 50 pS at V_DS = 0
-xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, corner 0.6 to 0.8 Hz
+* Three capacitors share one 70 x 70 um footprint. The carrier's numerical pump into vbf
+* moves it by charge over C, so 31 pF keeps the benches' reltol converged.
+xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, metal 3 to 4
+xcf2 vbf vss sky130_fd_pr__cap_mim_m3_2 w=70 l=70 $ 10 pF, metal 4 to 5, stacked on xcf
+xcfm vss vbf vss vss sky130_fd_pr__pfet_g5v0d10v5 w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ 11 pF in accumulation, three fingers under xcf
 xrbp g1 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, far above 1/(w C_in)
 xrbn g2 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * START-UP OF THE GATE BIAS
-* The supply ramp kicks fs high and I_ref / 10 then discharges it. While fs is high a wide
-* device shorts the filter, so vbf starts at vb rather than a 150 ms time constant away.
-xcfs vdd fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, holds the short for about 10 ms
-xmfs fs a vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_ref / 10
-xmrs vbf fs vb vb sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the p-well on vb; off at V_GS = -vb
+* The supply ramp kicks fs high and a short ties vbf to vb while I_ref charges both. The
+* timer takes its current from the replica's bottom device, so fs only starts to fall once
+* the filter is charged and the replica carries I_ref; a timer on the reference let the
+* short open before 31 pF was charged at ss_cold. The short is lvt because at 1.6 V fs
+* rises only 0.62 V above vb.
+xcfs vdd fs sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, short off 30 to 40 ms after the ramp
+xmfs fs sr fsm vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about I_ref / 12 with xmfs2, as xm3r at 1 um has the higher threshold
+xmfs2 fsm sr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrs vbf fs vb vb sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ in the p-well on vb; off at V_GS = -vb
 
 * INPUT COUPLING
 xcinp rfp g1 sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, a_g about 0.9 of a/2
