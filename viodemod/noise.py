@@ -16,6 +16,7 @@ BIAS_NETWORK = (
     "xdetector.xmnc2c",
     "xdetector.xms1", "xdetector.xms2", "xdetector.xms3",
     "xdetector.xmrr", "xdetector.xm1r", "xdetector.xm3r", "xdetector.xmrf",
+    "xdetector.xcfm", "xdetector.xmrs", "xdetector.xmfs", "xdetector.xmfs2",
     "xdetector.xrbp", "xdetector.xrbn",
 )
 
