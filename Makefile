@@ -5,7 +5,8 @@ MI ?= 0.01
 VDD ?= 1.6
 CORNER ?= ss
 TEMP ?= 0
-PHASES ?= 0.5 2 4 6 8 9.5
+PHASES ?= $(shell seq 0.5 0.5 9.5)
+PHASE_JOBS ?= 4
 
 RTL_BUILD := build/rtl
 VVP := $(RTL_BUILD)/bit_recovery.vvp
@@ -47,11 +48,24 @@ bench: venv rtl
 mc: venv rtl
 	signoff sim $(CONFIG) margin --corner $(call corner_name,$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP) --at amp=0.2 --at mi=0.03 --samples 40
 
+# One pattern run for each data-edge lead, PHASE_JOBS at a time, then errors and eye for each.
+# A lead whose run printed no figures is listed and fails the target.
 phase: venv rtl
-	for lead in $(PHASES); do \
-	    VIODEMOD_EDGE_LEAD_US=$$lead signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
-	        | sed "s/^/edge lead $$lead us: /"; \
-	done
+	rm -rf build/phase
+	mkdir -p build/phase
+	printf '%s\n' $(PHASES) | xargs -P $(PHASE_JOBS) -I LEAD sh -c \
+	    'VIODEMOD_EDGE_LEAD_US=LEAD signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
+	        --out build/phase/lead_LEAD > build/phase/lead_LEAD.txt 2>&1' || true
+	@status=0; for lead in $(PHASES); do \
+	    log=build/phase/lead_$$lead.txt; \
+	    errors=$$(sed -n 's/.*bit_errors = \([0-9]*\).*/\1/p' $$log | head -1); \
+	    eye=$$(sed -n 's/.*eye_mv = \([-0-9.]*\).*/\1/p' $$log | head -1); \
+	    if [ -z "$$errors" ] || [ -z "$$eye" ]; then \
+	        echo "edge lead $$lead us: no figures, see $$log"; status=1; \
+	    else \
+	        echo "edge lead $$lead us: bit_errors = $$errors, eye_mv = $$eye"; \
+	    fi; \
+	done; exit $$status
 
 # Two short margin records (samples 1 and 2, ss_cold, 3% MI, five bits) at the benches' reltol and
 # at a tenth of it. The tolerance holds when the kept decisions move by less than 1 mV.
