@@ -13,7 +13,7 @@ GATES := $(RTL_BUILD)/bit_recovery_synth.spice
 
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: all venv rtl size bench mc phase tolerance test logic layout model datasheet clean
+.PHONY: all venv rtl size bench mc phase tolerance test logic flow layout model datasheet clean
 
 all: venv rtl
 
@@ -34,6 +34,10 @@ $(GATES): rtl/bit_recovery.sv rtl/clock_gate_map.v rtl/synth.sh viodemod/logic_c
 
 logic: $(VVP)
 	rtl/run_logic.sh
+
+# PLACE AND ROUTE
+flow:
+	flow/run.sh
 
 # SIZING TABLES
 size: venv
