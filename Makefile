@@ -57,9 +57,9 @@ mc: venv rtl
 phase: venv rtl
 	rm -rf build/phase
 	mkdir -p build/phase
-	printf '%s\n' $(PHASES) | xargs -P $(PHASE_JOBS) -I LEAD sh -c \
-	    'VIODEMOD_EDGE_LEAD_US=LEAD signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
-	        --out build/phase/lead_LEAD > build/phase/lead_LEAD.txt 2>&1' || true
+	printf '%s\n' $(PHASES) | xargs -P $(PHASE_JOBS) -I {} sh -c \
+	    'VIODEMOD_EDGE_LEAD_US={} signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
+	        --out build/phase/lead_{} > build/phase/lead_{}.txt 2>&1' || true
 	@status=0; for lead in $(PHASES); do \
 	    log=build/phase/lead_$$lead.txt; \
 	    errors=$$(sed -n 's/.*bit_errors = \([0-9]*\).*/\1/p' $$log | head -1); \
