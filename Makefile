@@ -14,7 +14,7 @@ GATES := $(RTL_BUILD)/bit_recovery_synth.spice
 
 corner_name = $(if $(filter tt,$(1)),tt,$(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(error CORNER must be tt, ss or ff))))
 
-.PHONY: all venv rtl size bench mc phase tolerance test logic flow layout model datasheet clean
+.PHONY: all venv rtl size bench mc phase phase_table tolerance test logic flow layout model datasheet clean
 
 all: venv rtl
 
@@ -53,17 +53,21 @@ mc: venv rtl
 	signoff sim $(CONFIG) margin --corner $(call corner_name,$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP) --at amp=0.2 --at mi=0.03 --samples 40
 
 # One pattern run for each data-edge lead, PHASE_JOBS at a time, then errors and eye for each.
-# A lead whose run printed no figures is listed and fails the target.
+# phase_table prints them again from build/phase; a lead whose run printed no figures is
+# listed and fails it.
 phase: venv rtl
 	rm -rf build/phase
 	mkdir -p build/phase
 	printf '%s\n' $(PHASES) | xargs -P $(PHASE_JOBS) -I {} sh -c \
 	    'VIODEMOD_EDGE_LEAD_US={} signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
 	        --out build/phase/lead_{} > build/phase/lead_{}.txt 2>&1' || true
+	$(MAKE) --no-print-directory phase_table
+
+phase_table:
 	@status=0; for lead in $(PHASES); do \
 	    log=build/phase/lead_$$lead.txt; \
-	    errors=$$(sed -n 's/.*bit_errors = \([0-9]*\).*/\1/p' $$log | head -1); \
-	    eye=$$(sed -n 's/.*eye_mv = \([-0-9.]*\).*/\1/p' $$log | head -1); \
+	    errors=$$(sed -n 's/.*bit_errors *= *\([0-9][0-9]*\).*/\1/p' $$log 2>/dev/null | head -1); \
+	    eye=$$(sed -n 's/.*eye_mv *= *\(-\{0,1\}[0-9][0-9.]*\).*/\1/p' $$log 2>/dev/null | head -1); \
 	    if [ -z "$$errors" ] || [ -z "$$eye" ]; then \
 	        echo "edge lead $$lead us: no figures, see $$log"; status=1; \
 	    else \
