@@ -127,11 +127,12 @@ run that covers it. "Delivered" names what this version of the project runs.
        through 100 kOhm only. At 1% MI that is about one sigma per half-eye, which the
        noiseless transient benches never show.
      - Loses errors_1pct_typical on silicon, and the stretch BER row
-     - vb reaches the gates through a filter of 10 pF and a weak-inversion device held at
-       V_DS = 0 whose gate follows a replica, about 50 pS, so its corner (0.6 to 0.8 Hz over
-       the corners) tracks I_ref rather than leakage. The reference devices are four to
-       sixteen times larger. A timer holds the filter shorted for the first 10 to 20 ms
-       after power-up.
+     - vb reaches the gates through a filter of 31 pF (two stacked MIMs and a thick-oxide
+       MOS capacitor on one footprint) and a weak-inversion device held at V_DS = 0 whose
+       gate follows a replica, so its corner (0.6 to 0.8 Hz over the corners with the first
+       10 pF, about a third of that now) tracks I_ref rather than leakage. The reference
+       devices are four to sixteen times larger. A timer fed from a mirror of the replica
+       holds the filter shorted until the replica carries current, about 35 ms at ss_cold.
      - Delivered: comparator_input_noise at every corner with bias_noise_mv_rms printed
        beside it (noise bench), the planted fault gate_bias_unfiltered that ties the gates
        to vb and fails that row, and startup_settle at every corner.
@@ -147,8 +148,10 @@ run that covers it. "Delivered" names what this version of the project runs.
        devices are merged, and the latch has 20 devices instead of 38.
      - Delivered: errors_1pct_typical in CI, the reltol and trtol printed by the pattern
        and margin benches, the CPU table in the design notes, and make tolerance, which
-       still moves the decisions by 1.71 mV against 1 mV (open, listed in signoff/pending).
-       The error is that of the pair's gate charge under the carrier (design notes).
+       moves the decisions by 0.69 mV against 1 mV since the gate-bias filter has 31 pF
+       (it was 1.71 mV with 10 pF). The remaining error is that of the pair's gate charge
+       under the carrier, integrated on the filter, and it still grows along a record
+       (design notes, Tolerance).
    * - R16
      - Dropping the pseudo-resistor's junction areas moves the ss_cold start-up error only
        from 3.04 to 2.99 mV, because C_avg charges through the channel, so the planted

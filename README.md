@@ -96,12 +96,17 @@ make test                    # pytest, then signoff run on every configuration i
 Other targets: `make size` (gm/ID and delay tables, sizes for the netlists), `make mc VDD=1.6
 CORNER=ss TEMP=0` (the 40-sample mismatch bench), `make phase` (the data-to-clock phase sweep,
 outside CI), `make tolerance` (two short margin records at the benches' reltol and at a tenth
-of it), `make logic` (the logic's own benches).
+of it), `make logic` (the logic's own benches), `make flow` (bit_recovery through the kit's
+stock OpenROAD flow on sky130hd at its slow and fast corners with a 5% derate, printing setup
+and hold slack and route violations).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang,
-Python 3.11 and the sky130A PDK under $PDK_ROOT. It is judged by `signoff`, the project's
+Python 3.11, the sky130A PDK under $PDK_ROOT, and for `make flow` OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout and jq. The flow's
+own `make lvs` fails as installed, so flow/run.sh stops at `finish` and no LVS of the logic
+is claimed. It is judged by `signoff`, the project's
 sign-off command, which runs the benches at the typical, slow and fast corners and holds each
 figure to the specification. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
@@ -112,6 +117,7 @@ signoff/pending with its reason.
 ```
 analog/    one subcircuit per block, and the demodulator top
 rtl/       bit_recovery and its benches
+flow/      OpenROAD flow configuration, constraints and run script for bit_recovery
 benches/   whole-circuit benches and the co-simulation wrapper
 viodemod/  measurement code and bench drivers (Python)
 size/      gm/ID sweeps and the size report

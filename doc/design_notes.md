@@ -21,20 +21,30 @@ mirror output feeds I_ref to the comparator's preamp (port ibias).
 ### Gate bias
 
 The replica node vb reaches the pair's gates through a low-pass filter, vbf, and then
-through 100 kOhm to each gate. The filter is 10 pF of cap_mim_m3_1 and one nfet (1/20 um)
-held at V_DS = 0. Its gate sits on yn, one V_GS of a replica device (240/1 um) above vb, and
-that replica sits in the replica branch itself, so it carries I_ref and costs no current.
-The filter device therefore conducts I_ref / 4800 at the replica's V_GS, and its resistance
-follows U_T / I_ref rather than leakage. Both devices sit in a p-well on vb inside deep
-n-well, so no junction from vbf leaks to vss. The filter's corner (AC from vb to vbf,
-operating point, schematic) is 0.83 Hz at tt, 0.66 Hz at ss_cold and 0.63 Hz at ff_hot,
-against loop crossovers of 14, 3.8 and 274 Hz.
+through 100 kOhm to each gate. The filter's capacitance is 31 pF on one 70 x 70 um
+footprint: 10 pF of cap_mim_m3_1, 10 pF of cap_mim_m3_2 stacked on it, and a 200/20 um
+thick-oxide pfet under both, held in accumulation with its gate on vbf and its well on vss
+(about 11 pF). Its resistance is one nfet (1/20 um) held at V_DS = 0. That device's gate
+sits on yn, one V_GS of a replica device (240/1 um) above vb, and that replica sits in the
+replica branch itself, so it carries I_ref and costs no current. The filter device therefore
+conducts I_ref / 4800 at the replica's V_GS, and its resistance follows U_T / I_ref rather
+than leakage. Both devices sit in a p-well on vb inside deep n-well, so no junction from vbf
+leaks to vss. With the first 10 pF the filter's corner (AC from vb to vbf, operating point,
+schematic) was 0.83 Hz at tt, 0.66 Hz at ss_cold and 0.63 Hz at ff_hot, against loop
+crossovers of 14, 3.8 and 274 Hz; with 31 pF it is about a third of that by the capacitance
+ratio, which was not rerun. The capacitance was tripled for the tolerance (below): the
+carrier's numerical pump into vbf moves it by charge over C.
 
 A filter that slow would leave vbf tens of millivolts short 50 ms after power-up. A timer
-therefore shorts it during start-up: the supply ramp kicks fs high through 5 pF, I_ref / 10
-discharges it, and while fs is above vb a 4/0.5 um nfet connects vbf to vb. The short opens
-10 to 20 ms after the ramp (ff_hot start-up record, schematic: fs falls through vb + 0.4 V near 15 ms) and is
-fully off at V_GS = -vb once fs reaches vss. It draws no current in operation.
+therefore shorts it during start-up: the supply ramp kicks fs high through 5 pF, and while
+fs is above vb an lvt nfet (4/0.5 um) connects vbf to vb, so I_ref charges the filter
+through the replica. The timer's discharge is two 1/20 um nfets in series that mirror the
+replica's bottom device, about I_ref / 12, so fs only starts to fall once the replica
+carries I_ref, which is once the filter is charged. The short is lvt because at 1.6 V fs
+rises only about 0.62 V above vb. In the ss_cold start-up record (a copy of the startup
+bench's deck that also saved fs, schematic) fs stayed at 1.59 V for the first 10 ms, fell
+to vb (0.98 V) near 35 ms and was at 0.51 V at 50 ms; the short is fully off at
+V_GS = -vb once fs reaches vss. It draws no current in operation.
 
 The averaging filter is one diode-connected pfet_01v8_lvt, drawn as four 16 um sections on
 one gate, and 5 pF of cap_mim_m3_1. It conducts through its channel when venv is above vavg,
@@ -157,17 +167,31 @@ print both. `make tolerance` runs the first five bits of the margin pattern (125
 1 and 2 at ss_cold, 3% MI, schematic) at that reltol and at 1e-6, and prints the largest
 change of vavg - venv at the kept decisions.
 
+With the 31 pF gate-bias filter (`make tolerance`, 27.7 CPU-minutes for the four records,
+schematic):
+
+| record | change (mV) | decisions at 1e-5 / 1e-6 (mV) |
+|---|---|---|
+| sample 1 | 0.69 | 35.98 / 35.70, 36.25 / 35.85, 36.50 / 35.97, 26.29 / 25.61, -32.93 / -33.62 |
+| sample 2 | 0.61 | 35.97 / 35.73, 36.25 / 35.89, 36.48 / 36.01, 26.84 / 26.24, -33.13 / -33.74 |
+
+Both changes are under 1 mV, so the check holds. The change still grows along the record,
+from 0.28 mV at the first decision to 0.69 mV at the fifth, the same for 1 and 0 bits: the
+pump into vbf is cut by the capacitance, not removed. Over the 286 to 430 us of a pattern
+record the same rate would give about 1.5 to 2.2 mV, which was not run. Attempt 3 below also
+found that a comparison with 1e-6 understates the error of the benches' setting.
+
+With the 10 pF filter it replaced (20-device latch, 2 ns trim step, 31 CPU-minutes):
+
 | record | change (mV) | decisions at 1e-5 / 1e-6 (mV) |
 |---|---|---|
 | sample 1 | 1.71 | 36.6 / 36.0, 37.3 / 36.3, 37.9 / 36.7, 28.4 / 26.8, -30.8 / -32.5 |
 | sample 2 | 1.42 | 36.3 / 35.8, 36.9 / 36.1, 37.5 / 36.4, 28.4 / 27.0, -31.1 / -32.5 |
 
-These runs use the 20-device latch and the 2 ns trim step (`make tolerance`, 31 CPU-minutes
-for the four records). The change grows along the record, the same for 1 and 0 bits, so it
-is a drift of the level rather than of the eye: the carrier's numerical pump still charges
-the gate-bias filter at 1e-5 and the filter, which has no DC path but its device of about
-19 GOhm, integrates it. The tolerance is therefore not shown converged, and it stays open.
-The same check with a 21-device latch that was not kept (below) gave 2.00 and 1.72 mV.
+That change grew along the record the same way: the carrier's numerical pump charged the
+gate-bias filter at 1e-5 and the filter, which has no DC path but its device of about
+19 GOhm, integrated it. The same check with a 21-device latch that was not kept (below)
+gave 2.00 and 1.72 mV.
 
 Runs that led to these settings (first three bits of margin sample 1 at ss_cold without
 mismatch, 60 us, schematic, vavg - venv at the three kept 1 decisions):
@@ -207,6 +231,13 @@ Attempts on the tolerance:
    only I_ref / 8 (47 mV). Not kept. A charger that stops at vb's final level is the next step.
 3. Between reltol 1e-6 and 1e-7 the same record still moved by 1.16 mV, more than between
    1e-5 and 1e-6, so comparing with 1e-6 understates the error of the benches' setting.
+4. The capacitance of attempt 2 (31 pF: the two stacked MIMs and the MOS capacitor) with a
+   start-up timer that discharges through a mirror of the replica's bottom device, so that
+   the short stays on until the replica carries current, and an lvt short. make tolerance
+   gave 0.69 and 0.61 mV (above), the start-up error at ss_cold is 4.81 mV at 50 ms
+   (startup bench, schematic, against 3.04 mV with 10 pF), and the noise bench gave 1.203,
+   1.146 and 1.076 mV rms at tt, ss_cold and ff_hot (bias network 0.128, 0.130 and
+   0.106 mV). Kept.
 
 ## CPU time
 
@@ -401,3 +432,12 @@ CPU-minutes, the spec check 82 minutes and the planted faults 13), against the p
   parameter check at ss (Pclm not positive), so the limiter is 15 um long. A 20 fF capacitor
   between the latch nodes, tried to slow the regeneration for the trim, left both nodes at
   0.55 V where the done node tripped on them, and was dropped.
+- **A larger gate-bias filter that did not start at ss_cold.** Tripling the filter's
+  capacitance for the tolerance left vbf 80 mV low at ss_cold, because the timer, fed from
+  the reference, opened the short before I_ref had charged 34 pF, and vavg was still 55 mV
+  off at 50 ms. A 4 x I_ref charger left vbf 13 mV high and a follower from the replica
+  gate passed too little current (Tolerance, attempt 2). The timer now discharges through a
+  mirror of the replica's bottom device, so the short holds until the replica carries
+  current, and the short is an lvt device that still turns on at 1.6 V. The ss_cold
+  start-up error is 4.81 mV at 50 ms (startup bench, schematic) and make tolerance gives
+  0.69 mV (Tolerance, attempt 4).
