@@ -124,11 +124,24 @@ def test_monte_carlo_catches_half_the_sigma():
     assert not low <= errors <= high
 
 
+def test_mean_rate_over_the_offset_spread():
+    from scipy import integrate, stats
+    eye_height, offset_sigma, sigma = 8e-3, 1.5e-3, 1e-3
+    averaged, _ = integrate.quad(
+        lambda offset: model.bit_error_rate(eye_height, offset, sigma)
+        * stats.norm.pdf(offset, scale=offset_sigma), -10 * offset_sigma, 10 * offset_sigma)
+    assert model.mean_bit_error_rate(eye_height, offset_sigma, sigma) == pytest.approx(averaged, rel=1e-6)
+    assert model.mean_bit_error_rate(eye_height, 0.0, sigma) == pytest.approx(
+        model.bit_error_rate(eye_height, 0.0, sigma))
+
+
 def test_model_rate_uses_the_combined_noise():
     tt = model.Model.from_file(CASES / "model_tt.toml")
     assert tt.sigma == pytest.approx(math.hypot(1.197e-3, 0.38e-3))
     assert tt.bit_error_rate(0.2, 0.01, 1e-3) == pytest.approx(
         model.bit_error_rate(tt.eye(0.2, 0.01), 1e-3, tt.sigma))
+    assert tt.mean_bit_error_rate(0.2, 0.01) == pytest.approx(
+        model.mean_bit_error_rate(tt.eye(0.2, 0.01), 2e-3, tt.sigma))
 
 
 # PARAMETER FILES

@@ -117,6 +117,11 @@ def bit_error_rate(eye_height, offset, sigma):
     return float((q_function((half + offset) / sigma) + q_function((half - offset) / sigma)) / 2)
 
 
+def mean_bit_error_rate(eye_height, offset_sigma, sigma):
+    """Rate averaged over chips whose offset is Gaussian, Q(eye / 2 / sqrt(sigma^2 + offset_sigma^2))."""
+    return float(q_function(eye_height / 2 / math.hypot(sigma, offset_sigma)))
+
+
 def simulated_errors(eye_height, offset, sigma, bits, seed, chunk=1 << 20):
     """Errors in a record of random bits with Gaussian noise at every decision."""
     generator = np.random.default_rng(seed)
@@ -237,3 +242,6 @@ class Model:
 
     def bit_error_rate(self, amplitude, mi, offset=0.0):
         return bit_error_rate(self.eye(amplitude, mi), offset, self.sigma)
+
+    def mean_bit_error_rate(self, amplitude, mi):
+        return mean_bit_error_rate(self.eye(amplitude, mi), self.offset_sigma, self.sigma)
