@@ -185,3 +185,11 @@ def test_bad_value_names_file_and_key(tmp_path, old, new, error):
     path.write_text(text.replace(old, new))
     with pytest.raises(ValueError, match="bad.toml: " + error):
         model.Model.from_file(path)
+
+
+def test_fit_at_a_bound_fails():
+    u_t = model.thermal_voltage(300.0)
+    a_g = np.array([0.09, 0.27])
+    ratios = model.current_ratio(a_g, 3.0, 1.0, u_t) ** 3.0
+    with pytest.raises(ValueError, match="bound|unfitted"):
+        model.fit_law(a_g, ratios, u_t)

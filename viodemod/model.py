@@ -90,6 +90,13 @@ def fit_law(a_g, ratios, u_t, exponent=None, start=(3.0, 0.5)):
         slope, exponent = result.x
     if not result.success:
         raise ValueError(f"the law did not fit: {result.message}")
+
+    # A fit that stops at a bound, or leaves more than 1% of ln(I / I_B), has not fitted
+    # the run, so it is refused.
+    if np.any(result.active_mask != 0):
+        raise ValueError(f"the law's fit stops at a bound (slope {slope:.3g}, exponent {exponent:.3g})")
+    if np.max(np.abs(result.fun)) > 0.01 * np.max(np.abs(measured)):
+        raise ValueError(f"the law leaves {np.max(np.abs(result.fun)):.3g} of ln(I / I_B) unfitted")
     return float(slope), float(exponent)
 
 
