@@ -239,29 +239,78 @@ Attempts on the tolerance:
    1.146 and 1.076 mV rms at tt, ss_cold and ff_hot (bias network 0.128, 0.130 and
    0.106 mV). Kept.
 
+## Data-to-clock phase
+
+`make phase` runs the pattern bench at tt, 200 mV and 1% MI with the data edges moved
+against the decision clock, from 0.5 to 9.5 us ahead of a rising clock edge (31 pF filter,
+schematic, run outside CI). The kept decision is where bit_recovery locked, read from the
+valid strobes of each record.
+
+| lead (us) | bit errors | eye (mV) | kept decision after the data edge (us) |
+|---|---|---|---|
+| 0.5 | 0 | 14.30 | 0.5 into the next bit |
+| 1.0 | 0 | 9.68 | |
+| 1.5 | 0 | 5.66 | 1.5 into the next bit |
+| 2.0 | 0 | 17.22 | 12.0 |
+| 2.5 | 0 | 17.40 | |
+| 3.0 | 0 | 17.57 | |
+| 3.5 | 0 | 17.71 | |
+| 4.0 | 0 | 17.83 | |
+| 4.5 | 0 | 17.95 | |
+| 5.0 | 0 | 18.03 | |
+| 5.5 | 0 | 18.10 | |
+| 6.0 | 0 | 18.18 | |
+| 6.5 | 0 | 18.24 | |
+| 7.0 | 0 | 18.29 | |
+| 7.5 | 0 | 18.34 | |
+| 8.0 | 0 | 18.38 | |
+| 8.5 | 0 | 18.42 | |
+| 9.0 | 0 | 18.45 | |
+| 9.5 | 0 | 18.47 | |
+
+No lead makes an error, but the eye falls from 18 mV to 5.7 mV at 1.5 us, 4.7 times the
+noise estimate at tt against the plan's 8. bit_recovery keeps the decision one clock after
+the first decision that sees a change. While the data edge leads the clock by less than
+the envelope's crossing time (between 1.5 and 2 us here), the first decision after the
+edge does not see it yet, so the one after that is kept, and it falls that lead into the
+next bit, where the next transition has already begun. From 2 us on the first decision sees
+the change and the kept one sits 10 us later, mid-bit. As the lead approaches the crossing
+time the kept decision approaches the next crossing and the eye approaches zero, which the
+logic bench's 0.05 us sweep showed as errors in narrow windows. With two decisions a bit
+the logic only knows the crossing to within a clock, so no rule for the kept decision stays
+clear of both crossings at every phase. Four decisions a bit (a 200 kHz clock) would let it
+keep one at least 5 us from either crossing, at the cost of the comparator's clocked
+current. This is open.
+
 ## CPU time
 
-Measured on this machine with /usr/bin/time around `signoff sim`, one thread per run,
-schematic, reltol 1e-5, trtol 70, while other runs shared the cores. A step evaluates 66
-devices, and each step takes three Newton iterations at 32 steps a carrier period.
+Measured on this machine (8 cores, one thread each) with /usr/bin/time around `signoff sim`,
+one thread per ngspice run, schematic, reltol 1e-5, trtol 70. CPU time grows when the cores
+are shared, so each figure names the load it was taken under. Every step evaluates every device,
+and each step takes three Newton iterations at 32 steps a carrier period.
 
-| run | CPU time | budget | with the 38-device latch |
+| run | CPU time | load | budget |
 |---|---|---|---|
-| pattern, ff_hot, 3% MI, search, record and logic deck | 16.8 min | 15 min | 18.2 to 18.4 min |
-| margin, one sample at ss_cold (search, record, trim), mean of 2 | 9.0 min | 5 min | 10.4 min |
-| make tolerance, four 125 us margin records | 31 min | | |
-| startup, one corner | about 7 min | | about 7 min |
+| pattern, tt, 1% MI, search, record and logic deck, 31 pF filter | 16.4 min | 8 runs on 8 cores | 15 min |
+| pattern, tt, 1% MI, 10 pF filter (b4cf763) | 11.9 min | 2 runs and two idle helpers | 15 min |
+| pattern, ff_hot, 3% MI, 10 pF filter (b4cf763) | 12.0 min | the same | 15 min |
+| margin, one sample at ss_cold (search, record, trim), mean of 2, 31 pF filter | 7.8 min | 8 runs on 8 cores | 5 min |
+| make tolerance, four 125 us margin records, 31 pF filter | 27.7 min | 2 to 7 runs | |
+| startup, ss_cold, 31 pF filter | 7.2 min | 7 runs | |
 | stability, noise, operating, one corner | under 30 s | | |
+| flow, bit_recovery through OpenROAD | 1.8 min | 3 runs | |
 | logic benches | under 1 s | | |
 
-The pattern run is 12% over its budget and a margin sample 80% over. The record is nine
-tenths of a margin sample, and its cost is set by the 0.35 ns step that the carrier needs
-over 286 us and by the detector's and reference's 30 devices, which evaluate at every step.
-The 20-device latch cut the cost of a whole-circuit step by 22 to 29%, but the logic-current
-deck at reltol 1e-5 added about 2 minutes to a pattern run and the trim's 2 ns step added
-to a margin sample. Device bypass (failures below) and a larger maximum step (tolerance runs
-above) did not help. The whole .ci/run on a fresh clone took 99 minutes on 8 cores (562
-CPU-minutes, the spec check 82 minutes and the planted faults 13), against the plan's 60.
+A pattern run fits its 15 CPU-minutes on a half-loaded machine and is 9% over it on a full
+one, and a margin sample is 56% over its 5. The record is nine tenths of a margin sample,
+and its cost is set by the 0.35 ns step that the carrier needs over 286 us and by the
+detector's and reference's devices, which evaluate at every step. The 20-device latch cut
+the cost of a whole-circuit step by 22 to 29%, but the logic-current deck at reltol 1e-5
+added about 2 minutes to a pattern run and the trim's 2 ns step added to a margin sample.
+Device bypass (failures below) and a larger maximum step (tolerance runs above) did not
+help. The 40 margin samples are two thirds of the CPU time of CI, so .ci/run on a fresh
+clone took 99 minutes on 8 cores for fc5dd8e (562 CPU-minutes, the spec check 82 minutes
+and the planted faults 13), against the plan's 60.
 
 ## Failures met and their fixes
 
