@@ -244,7 +244,7 @@ Attempts on the tolerance:
 `make phase` runs the pattern bench at tt, 200 mV and 1% MI with the data edges moved
 against the decision clock, from 0.5 to 9.5 us ahead of a rising clock edge (31 pF filter,
 schematic, run outside CI). The kept decision is where bit_recovery locked, read from the
-valid strobes of each record.
+valid strobes of the records at 0.5, 1.5 and 2.0 us only.
 
 | lead (us) | bit errors | eye (mV) | kept decision after the data edge (us) |
 |---|---|---|---|
