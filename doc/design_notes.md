@@ -490,3 +490,16 @@ and the planted faults 13), against the plan's 60.
   current, and the short is an lvt device that still turns on at 1.6 V. The ss_cold
   start-up error is 4.81 mV at 50 ms (startup bench, schematic) and make tolerance gives
   0.69 mV (Tolerance, attempt 4).
+- **A bit dropped at 600 mV, ff_hot, after the filter grew.** In the sign-off run of
+  ad5a531 (31 pF gate-bias filter, schematic) the pattern run at ff_hot, 600 mV and 3% MI
+  stopped with no valid strobe for bit 13. During the preamble the rising and the falling
+  envelope both appeared at the second decision after a data edge, and bit_recovery locked
+  on that. Over the record vavg - venv at the decisions rose from +135/-97 mV to
+  +176/-76 mV, so the rising edges moved to the first decision after a data edge. At the
+  0 of 1 0 1 the kept decision then already read the next 1, and the phase moved after
+  lock. A move to the earlier phase puts two bits into one clock, and the logic drops one
+  of them, so the comment that claims no bit is lost holds only before lock. The same
+  record passed with the 10 pF filter (sign-off run of fc5dd8e), and the cause of the drift
+  is not found. The plan keeps the phase fixed after lock. Either the drift or the
+  acquisition's choice of phase has to be fixed, so the row is listed in signoff/pending
+  with these figures.
