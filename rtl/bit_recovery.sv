@@ -96,7 +96,8 @@ module bit_recovery (
             data <= 1'b0;
             lead <= 1'b0;
         end else begin
-            // A move turns this kept edge into a lead edge, so no bit is lost or repeated
+            // A move turns this kept edge into a lead edge. The bit of this kept edge gets
+            // no strobe, which only the preamble absorbs: after lock that bit is lost.
             if (at_kept_edge && !move_phase)
                 data <= q;
             else
