@@ -154,8 +154,8 @@ run that covers it. "Delivered" names what this version of the project runs.
        (design notes, Tolerance).
    * - R16
      - Dropping the pseudo-resistor's junction areas moves the ss_cold start-up error only
-       from 3.04 to 2.99 mV, because C_avg charges through the channel, so the planted
-       start-up fault is not caught.
+       from 3.04 to 2.99 mV (4.81 to 1.25 mV with the 31 pF gate-bias filter), because
+       C_avg charges through the channel, so the planted start-up fault is not caught.
      - A planted fault no longer guards its row
      - None to the design, which is right. The fault stays in as a listed miss, and a
        circuit fault in the new gate-bias path is added.

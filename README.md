@@ -23,37 +23,44 @@ twice per bit whether venv lies below vavg, and the logic keeps one decision per
 
 ## Results
 
-Schematic figures from the `signoff run` of .ci/run on a fresh clone of fc5dd8e (the
-20-device latch and its notes), at reltol 1e-5 and trtol 70. That run ended in SIGNOFF OPEN
-after 99 minutes on 8 cores. No row has been judged on an
-extracted layout, because the core is not drawn yet. signoff/pending lists every open item.
+Schematic figures from the `signoff run` of .ci/run on a fresh clone of b8c6a57 (the 31 pF
+gate-bias filter), at reltol 1e-5 and trtol 70, which took 68 minutes on 8 cores. Its spec
+check ended OPEN. The run itself ended in SIGNOFF FAIL, because a comment changed in
+bit_recovery had moved the context of the planted lead-decision fault's patch. The patch
+was regenerated afterwards, and the faults check alone was rerun on a fresh clone. No row has been judged on an extracted layout, because the core
+is not drawn yet. signoff/pending lists every open item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
 | bit errors, 1% MI, 200 mV | 0 | 0 | 0 (stretch row) | 0 (stretch row) | pattern, schematic |
 | bit errors, 3% MI, 200 mV | 0 | 0 | 0 | 0 | pattern, schematic |
-| bit errors, 3% MI, 600 mV | 0 | 0 | 0 | 0 | pattern, schematic |
-| eye at 1% MI, 200 mV (mV) | | 12.6 | 14.5 | 7.5 | pattern, schematic |
-| noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.14 | 1.07 | noise, schematic, .noise estimate |
-| bias network's share of that noise (mV rms) | | 0.125 | 0.125 | 0.100 | noise, schematic, .noise estimate |
-| supply current, 1% MI, 200 mV (nA) | at most 150 at tt | 133.5 | 127.7 | 190.9 | pattern, schematic and kit cells |
+| bit errors, 3% MI, 600 mV | 0 | 0 | 0 | bit 13 dropped (open) | pattern, schematic |
+| eye at 1% MI, 200 mV (mV) | | 14.3 | 16.6 | 7.8 | pattern, schematic |
+| noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.15 | 1.08 | noise, schematic, .noise estimate |
+| 1% eye over that noise | | 11.9 | 14.4 | 7.2 | pattern and noise, schematic |
+| bias network's share of that noise (mV rms) | | 0.128 | 0.130 | 0.106 | noise, schematic, .noise estimate |
+| supply current, 1% MI, 200 mV (nA) | at most 150 at tt | 133.4 | 127.5 | 190.8 | pattern, schematic and kit cells |
 | mismatch margin, 40 samples at 3% MI | 39 of 40 | | 40 of 40 | | margin, schematic |
-| start-up error at 50 ms (mV) | at most 50 | 1.5 | 3.0 | 0.08 | startup, schematic |
-| self-bias loop phase margin (deg) | at least 60 | 157 | 152 | 127 | stability, schematic |
+| start-up error at 50 ms (mV) | at most 50 | 1.9 | 4.8 | 0.05 | startup, schematic |
+| self-bias loop phase margin (deg) | at least 60 | 159 | 154 | 128 | stability, schematic |
 | logic bench failures | 0 | 0 | | | logic, RTL |
 | unknown outputs after reset | 0 | 0 | | | logic, RTL |
-| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic (earlier run) |
-| envelope bandwidth (kHz) | 25 to 100 | 33.9 | 30.5 | 50.4 | operating, schematic (earlier run) |
+| setup / hold slack of bit_recovery (ns) | at least 0 | 1000 / 0.12 | | | flow, slow and fast kit corners |
+| detailed-route violations of bit_recovery | 0 | 0 | | | flow |
+| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic, outside CI |
+| envelope bandwidth (kHz) | 25 to 100 | 33.7 | 30.3 | 49.8 | operating, schematic, outside CI |
 
-The 1% eye at tt is 10 times the noise at the comparator input, so a chip with the noise of
-the .noise estimate errs far less often than the noiseless transient benches could show.
-At tt the supply current is 111.3 nA of analog and 22.2 nA of logic (the synthesised
-bit_recovery as kit cell transistors on the same clock and decisions). The 40 mismatch
-samples at ss_cold all met the margin, with eyes of 45.4 to 55.5 mV and comparator offsets
-of -1.6 to 5.5 mV, which carry about 2 mV of uncertainty from the trim (design notes). The
-operating rows come from `signoff sim` of the operating bench before the latch was replaced;
-it does not involve the latch. The whole-circuit records are converged to 1.7 mV only
-(make tolerance, design notes), which is open.
+The 1% eye is 11.9 times the noise at the comparator input at tt, so a chip with the noise
+of the .noise estimate errs far less often than the noiseless transient benches could show,
+at the clock phase of these runs. Over the data-to-clock phase the eye at tt falls to 5.7 mV
+(make phase, design notes), which is open. At tt the supply current is 111.2 nA of analog
+and 22.2 nA of logic (the synthesised bit_recovery as kit cell transistors on the same clock
+and decisions). The 40 mismatch samples at ss_cold all met the margin, with eyes of 47.4 to
+55.6 mV and comparator offsets of -0.3 to 7.1 mV, which carry about 2 mV of uncertainty from
+the trim (design notes). At ff_hot, 600 mV, bit_recovery moved its phase after lock and
+dropped a bit, which is open. The operating rows come from `signoff sim` of the operating
+bench on b8c6a57, which CI does not run. The whole-circuit records are converged
+to 0.69 mV (make tolerance, design notes).
 
 Every figure comes from the schematic with junction areas and estimated wire loads. The core
 is not drawn yet, so no figure is extracted. The design notes give the operating points,
@@ -95,7 +102,7 @@ make test                    # pytest, then signoff run on every configuration i
 
 Other targets: `make size` (gm/ID and delay tables, sizes for the netlists), `make mc VDD=1.6
 CORNER=ss TEMP=0` (the 40-sample mismatch bench), `make phase` (the data-to-clock phase sweep,
-outside CI), `make tolerance` (two short margin records at the benches' reltol and at a tenth
+outside CI, with `make phase_table` to print its errors and eyes again), `make tolerance` (two short margin records at the benches' reltol and at a tenth
 of it), `make logic` (the logic's own benches), `make flow` (bit_recovery through the kit's
 stock OpenROAD flow on sky130hd at its slow and fast corners with a 5% derate, printing setup
 and hold slack and route violations).

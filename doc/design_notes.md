@@ -129,11 +129,13 @@ uncertainty. It is listed in signoff/pending.
 
 ## Corner table
 
-From `signoff sim signoff/viodemod.toml operating` at each corner, schematic, no carrier,
-loop closed, with the comparator's preamp on venv and vavg. Headroom is the drain-source
-voltage above saturation. The bandwidth is the -3 dB point of the venv impedance above the
-loop's corner. I_ref is the current of the reference's pfet diode. The eye and supply
-current rows come from the pattern runs of the sign-off run of .ci/run (schematic).
+From `signoff sim signoff/viodemod.toml operating` at each corner on b8c6a57 (31 pF
+gate-bias filter), schematic, no carrier, loop closed, with the comparator's preamp on venv
+and vavg. Headroom is the drain-source voltage above saturation. The bandwidth is the -3 dB
+point of the venv impedance above the loop's corner. I_ref is the current of the
+reference's pfet diode, and it and the filter's corner come from the earlier runs with the
+10 pF filter. The start-up, phase margin, noise, eye and supply current rows come from the
+sign-off run of .ci/run on b8c6a57 (schematic).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -142,18 +144,18 @@ current rows come from the pattern runs of the sign-off run of .ci/run (schemati
 | pair current, no carrier (nA) | 58.8 | 57.5 | 62.5 |
 | vb = vbf (V) | 0.868 | 0.975 | 0.722 |
 | vavg (V) | 1.443 | 1.104 | 1.791 |
-| venv resistance (MOhm) | 27.8 | 28.2 | 20.4 |
-| envelope bandwidth (kHz) | 33.9 | 30.5 | 50.4 |
+| venv resistance (MOhm) | 28.0 | 28.4 | 20.4 |
+| envelope bandwidth (kHz) | 33.7 | 30.3 | 49.8 |
 | headroom M1 / M3 / M5 (mV) | 1009 / 349 / 310 | 626 / 400 / 454 | 1416 / 277 / 134 |
 | gm/ID M1 / M5 (1/V) | 27.4 / 19.9 | 30.0 / 20.8 | 23.9 / 18.6 |
-| venv - vavg from leakage (uV) | -0.07 | 0.12 | 0.00 |
-| gate-bias filter corner (Hz) | 0.83 | 0.66 | 0.63 |
-| loop crossover (Hz) / phase margin (deg) | 14.1 / 157 | 3.8 / 152 | 274 / 127 |
-| start-up error at 50 ms (mV) | 1.5 | 3.0 | 0.08 |
-| noise at the comparator input (mV rms) | 1.20 | 1.14 | 1.07 |
-| eye at 3% MI, 200 mV (mV) | 43.2 | 50.3 | 23.6 |
-| eye at 1% MI, 200 mV (mV) / over the noise | 12.6 / 10.5 | 14.5 / 12.7 | 7.5 / 7.0 |
-| supply current at 3% MI, 200 mV (nA) | 133.4 | 127.6 | 190.7 |
+| venv - vavg from leakage (uV) | -0.11 | 0.00 | 0.00 |
+| gate-bias filter corner with 10 pF (Hz) | 0.83 | 0.66 | 0.63 |
+| loop phase margin (deg) | 159 | 154 | 128 |
+| start-up error at 50 ms (mV) | 1.9 | 4.8 | 0.05 |
+| noise at the comparator input (mV rms) | 1.20 | 1.15 | 1.08 |
+| eye at 3% MI, 200 mV (mV) | 45.0 | 52.4 | 24.2 |
+| eye at 1% MI, 200 mV (mV) / over the noise | 14.3 / 11.9 | 16.6 / 14.4 | 7.8 / 7.2 |
+| supply current at 3% MI, 200 mV (nA) | 133.3 | 127.4 | 190.6 |
 
 Against the plan's budgets, M5's headroom at ff_hot (134 mV) is under 150 mV, and the
 comparator's current at ff_hot is over 25 nA, both left for the corners. The pair's current
@@ -355,7 +357,9 @@ and the planted faults 13), against the plan's 60.
 - **The planted junction fault is no longer caught.** Dropping the junction areas of the
   pseudo-resistor (tests/faults/pseudo_resistor_no_junctions.patch) leaves the start-up
   error at ss_cold at 2.99 mV against 3.04 mV, because the start-up charge now flows through
-  the channel. The fault stays in the configuration and is listed as a miss.
+  the channel. With the 31 pF gate-bias filter it gives 1.25 mV against 4.81 mV (sign-off run
+  of ad5a531), still far under the 50 mV bar. The fault stays in the configuration and is
+  listed as a miss.
 - **The whole circuit left its settled start.** With the transistor comparator and the
   carrier on, venv fell by over 100 mV within 3 us of the record's start while vb rose by
   8 mV/us, and the record stopped. The level held with either venv or vavg held, with
