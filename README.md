@@ -27,8 +27,11 @@ Schematic figures from the `signoff run` of .ci/run on a fresh clone of b8c6a57 
 gate-bias filter), at reltol 1e-5 and trtol 70, which took 68 minutes on 8 cores. Its spec
 check ended OPEN. The run itself ended in SIGNOFF FAIL, because a comment changed in
 bit_recovery had moved the context of the planted lead-decision fault's patch. The patch
-was regenerated afterwards, and the faults check alone was rerun on a fresh clone. No row has been judged on an extracted layout, because the core
-is not drawn yet. signoff/pending lists every open item.
+was regenerated afterwards. On a fresh clone of 96b2093 the faults check applied it and the
+logic bench failed under it, but that check was stopped before its clean baseline ended, so
+it gave no verdict, and the whole .ci/run has not been rerun since. No row has been judged
+on an extracted layout, because the core is not drawn yet. signoff/pending lists every open
+item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
@@ -102,7 +105,8 @@ make test                    # pytest, then signoff run on every configuration i
 
 Other targets: `make size` (gm/ID and delay tables, sizes for the netlists), `make mc VDD=1.6
 CORNER=ss TEMP=0` (the 40-sample mismatch bench), `make phase` (the data-to-clock phase sweep,
-outside CI, with `make phase_table` to print its errors and eyes again), `make tolerance` (two short margin records at the benches' reltol and at a tenth
+outside CI, with `make phase_table` to print its errors and eyes again), `make tolerance`
+(two short margin records at the benches' reltol and at a tenth
 of it), `make logic` (the logic's own benches), `make flow` (bit_recovery through the kit's
 stock OpenROAD flow on sky130hd at its slow and fast corners with a 5% derate, printing setup
 and hold slack and route violations).

@@ -169,8 +169,8 @@ print both. `make tolerance` runs the first five bits of the margin pattern (125
 1 and 2 at ss_cold, 3% MI, schematic) at that reltol and at 1e-6, and prints the largest
 change of vavg - venv at the kept decisions.
 
-With the 31 pF gate-bias filter (`make tolerance`, 27.7 CPU-minutes for the four records,
-schematic):
+With the 31 pF gate-bias filter (`make tolerance` on bed79a4, 27.7 CPU-minutes for the four
+records, schematic):
 
 | record | change (mV) | decisions at 1e-5 / 1e-6 (mV) |
 |---|---|---|
@@ -244,8 +244,8 @@ Attempts on the tolerance:
 ## Data-to-clock phase
 
 `make phase` runs the pattern bench at tt, 200 mV and 1% MI with the data edges moved
-against the decision clock, from 0.5 to 9.5 us ahead of a rising clock edge (31 pF filter,
-schematic, run outside CI). The kept decision is where bit_recovery locked, read from the
+against the decision clock, from 0.5 to 9.5 us ahead of a rising clock edge (6ae4dc2, 31 pF
+filter, schematic, run outside CI). The kept decision is where bit_recovery locked, read from the
 valid strobes of the records at 0.5, 1.5 and 2.0 us only.
 
 | lead (us) | bit errors | eye (mV) | kept decision after the data edge (us) |
@@ -310,9 +310,10 @@ detector's and reference's devices, which evaluate at every step. The 20-device 
 the cost of a whole-circuit step by 22 to 29%, but the logic-current deck at reltol 1e-5
 added about 2 minutes to a pattern run and the trim's 2 ns step added to a margin sample.
 Device bypass (failures below) and a larger maximum step (tolerance runs above) did not
-help. The 40 margin samples are two thirds of the CPU time of CI, so .ci/run on a fresh
-clone took 99 minutes on 8 cores for fc5dd8e (562 CPU-minutes, the spec check 82 minutes
-and the planted faults 13), against the plan's 60.
+help. The 40 margin samples are two thirds of the CPU time of CI. .ci/run on a fresh clone
+took 99 minutes on 8 cores for fc5dd8e (562 CPU-minutes, the spec check 82 minutes and the
+planted faults 13), and 68 minutes for b8c6a57 with the 31 pF filter (402 CPU-minutes, the
+spec check 55 minutes and the planted faults 10.5), against the plan's 60.
 
 ## Failures met and their fixes
 
