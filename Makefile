@@ -85,16 +85,20 @@ tolerance: venv rtl
 	$(PYTHON) -m viodemod.tolerance build/tolerance/bench build/tolerance/tighter
 
 # TESTS AND SIGN-OFF
-test: venv rtl
+test: venv rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
 	done
 
+# LAYOUT
+layout: venv
+	$(PYTHON) layout/demodulator.py
+
 # NOT BUILT YET
 # Each is listed in signoff/pending and fails here rather than passing empty.
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
