@@ -162,6 +162,23 @@ comparator's current at ff_hot is over 25 nA, both left for the corners. The pai
 stays within 0.98 and 1.06 times its tt value, well inside 0.6 to 1.6. The 1% figures at
 ss_cold and ff_hot belong to the stretch row, which the sign-off run prints.
 
+### Crossings
+
+Each crossing ran once outside CI, on b08bc4a (schematic), with `signoff sim signoff/viodemod.toml
+pattern --at amp=0.2 --at mi=0.03` and the noise bench at the same settings, the corner's
+process, res and cap taken from the named corner and vdd or temp overridden by `--at`.
+
+| crossing | bit errors | eye at 3% MI (mV) | supply current (nA) | of it logic (nA) | noise (mV rms) |
+|---|---|---|---|---|---|
+| ff, 1.6 V, 70 C (ff_hot at 1.6 V) | 0 | 24.6 | 137.7 | 20.1 | 1.05 |
+| ss, 1.98 V, 0 C (ss_cold at 1.98 V) | 0 | 50.8 | 154.7 | 24.7 | 1.17 |
+| tt, 1.8 V, 0 C | 0 | 49.2 | 127.7 | 22.7 | 1.15 |
+| tt, 1.8 V, 70 C | 0 | 36.9 | 145.4 | 22.2 | 1.24 |
+
+Every crossing demodulates the pattern without error. The eye follows the process and the
+temperature, not the supply: ff at 1.6 V has the ff_hot eye and ss at 1.98 V the ss_cold
+eye. The logic's current follows the supply, because its flops spend CV^2 a cycle.
+
 ## Tolerance
 
 The whole-circuit decks run at reltol 1e-5 and trtol 70 with a 0.35 ns maximum step, and
