@@ -150,6 +150,77 @@ def place(parent, cell, x, y, rotation=0, x_reflection=False):
 
 def averaging_filter(library):
     cell = gdstk.Cell("averaging_filter")
+
+    # Magic's generator stops a MIM at 30 um a side unless wmax and lmax are raised.
+    devices = generate({
+        "averaging_filter_section": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 0.42, "l": 16, "nf": 1, "guard": 0}),
+        "averaging_filter_cap": ("sky130_fd_pr__cap_mim_m3_1", {"w": 50, "l": 50, "wmax": 50, "lmax": 50}),
+    })
+    section = devices["averaging_filter_section"]
+    cap = devices["averaging_filter_cap"]
+
+    # pseudo-resistor, four sections in two rows
+    left, right = 11.5, 28.5
+    bottom, top = 3.0, 5.0
+    for x in (left, right):
+        for y in (bottom, top):
+            place(cell, section, x, y)
+    for y in (bottom, top):
+        rect(cell, "psdm", left - 8.415, y - 0.335, right + 8.415, y + 0.335)
+
+    # series joints
+    rect(cell, "met1", left + 8.03, bottom - 0.21, right - 8.03, bottom + 0.21)
+    rect(cell, "met1", left + 8.03, top - 0.21, right - 8.03, top + 0.21)
+    for y in (bottom, top):
+        rect(cell, "met1", right + 8.03, y - 0.21, right + 8.8, y + 0.21)
+    rect(cell, "met1", right + 8.5, bottom - 0.21, right + 8.8, top + 0.21)
+
+    # gates and the vavg end
+    rect(cell, "met1", left - 7.98, bottom + 0.415, right + 7.98, top - 0.415)
+    rect(cell, "met1", left - 8.26, bottom + 0.415, left - 7.98, top + 1.3)
+    rect(cell, "met1", left - 8.26, top + 0.415, right + 7.98, top + 1.3)
+
+    # n-well and its tap on venv
+    tap_left, tap_right = left - 9.21, left - 8.8
+    rect(cell, "nwell", tap_left - 0.3, bottom - 1.6, right + 8.6, top + 0.9)
+    for x0, y0, x1, y1 in ((tap_left, bottom - 1.3, tap_right, bottom + 0.6),
+                           (tap_left, bottom - 1.3, right + 8.3, bottom - 0.89)):
+        rect(cell, "tap", x0, y0, x1, y1)
+        rect(cell, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        rect(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "licon", 0.17, 0.17, tap_left + 0.12, bottom - 0.48, tap_right - 0.12, bottom + 0.48)
+    cuts(cell, "licon", 0.17, 0.17, tap_right + 0.5, bottom - 1.18, right + 8.18, bottom - 1.01)
+    via(cell, tap_left, bottom - 0.45, tap_right, bottom + 0.45, "li", "met1")
+    rect(cell, "met1", tap_left - 1.2, bottom - 0.21, left - 8.03, bottom + 0.21)
+
+    # venv pin
+    venv_x = tap_left - 0.9
+    via(cell, venv_x - 0.3, bottom - 0.3, venv_x + 0.3, bottom + 0.3, "met1", "met2")
+    wire(cell, "met2", [(venv_x, bottom), (venv_x, 0.3)], 0.6)
+    pin(cell, "met2", venv_x - 0.3, 0, venv_x + 0.3, 0.6, "venv")
+
+    # capacitor, top plate up from the vavg stack
+    cap_x, cap_y = 25.93, 32.8
+    place(cell, cap, cap_x, cap_y)
+    vavg_x = left - 2.5
+    via(cell, vavg_x - 0.5, top + 0.6, vavg_x + 0.5, top + 1.1, "met1", "met4")
+    rect(cell, "met4", vavg_x - 0.8, top + 0.5, vavg_x + 0.8, cap_y - 24.0)
+
+    # vavg pin
+    wire(cell, "met2", [(vavg_x, top + 0.85), (vavg_x, 0.3)], 0.6)
+    pin(cell, "met2", vavg_x - 0.3, 0, vavg_x + 0.3, 0.6, "vavg")
+
+    # vss pin on a tab of the bottom plate
+    rect(cell, "met3", cap_x + 24.0, 0.6, cap_x + 25.93, cap_y - 24.0)
+    pin(cell, "met3", cap_x + 24.0, 0, cap_x + 25.93, 0.6, "vss")
+
+    # substrate tie under the tab
+    tie_left, tie_right = cap_x + 24.4, cap_x + 25.5
+    rect(cell, "tap", tie_left, 1.5, tie_right, 2.5)
+    rect(cell, "psdm", tie_left - 0.125, 1.375, tie_right + 0.125, 2.625)
+    rect(cell, "li", tie_left, 1.5, tie_right, 2.5)
+    cuts(cell, "licon", 0.17, 0.17, tie_left + 0.12, 1.62, tie_right - 0.12, 2.38)
+    via(cell, tie_left + 0.1, 1.65, tie_right - 0.1, 2.35, "li", "met3")
     return cell
 
 
