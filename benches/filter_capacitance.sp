@@ -3,9 +3,9 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include analog/averaging_filter.spice
 
-* venv and vavg at the tt operating level, with a small signal on vavg
-vvenv venv 0 1.44
-vvavg vavg 0 dc 1.44 ac 1
+* venv and vavg near their operating level, with a small signal on vavg
+vvenv venv 0 {vdd-0.36}
+vvavg vavg 0 dc {vdd-0.36} ac 1
 xfilter 0 venv vavg averaging_filter
 
 .control
