@@ -179,6 +179,25 @@ Every crossing demodulates the pattern without error. The eye follows the proces
 temperature, not the supply: ff at 1.6 V has the ff_hot eye and ss at 1.98 V the ss_cold
 eye. The logic's current follows the supply, because its flops spend CV^2 a cycle.
 
+### Budgets at ff_hot
+
+The first circuit's review found four figures over budget at ff_hot. They were measured
+again on b08bc4a (schematic).
+
+| figure | budget | ff_hot | run |
+|---|---|---|---|
+| loop crossover (Hz) | 300 | 278 | stability bench |
+| comparator input noise (mV rms) | 0.5 | 0.57 | comparator noise block bench, ff, 1.98 V, 70 C, 2.46 nA bias |
+| comparator offset sigma, untrimmed (mV) | 2 | 2.09 | margin bench, 8 samples at ff_hot, 200 mV, 3% MI |
+| logic current (nA) | 20 | 31.7 | pattern bench, sign-off run of b8c6a57 (22.2 at tt) |
+
+The crossover is now met. The margin run kept margin_ok at 1 in all 8 samples, with eyes of
+22.7 to 25.2 mV and eye centres under 1 mV, so the offset's sigma is at its budget rather
+than over it, within the trim's uncertainty of about 2 mV. The comparator's noise rises at
+ff_hot because its integration time falls to 0.55 us. The logic's six ungated flops take
+CV^2 a cycle, and at 1.98 V that is 31.7 nA. Even at tt it is over the 20 nA share, which
+the 150 nA row still absorbs (133.4 nA). The last three stay listed in signoff/pending.
+
 ## Tolerance
 
 The whole-circuit decks run at reltol 1e-5 and trtol 70 with a 0.35 ns maximum step, and
@@ -525,3 +544,18 @@ spec check 55 minutes and the planted faults 10.5), against the plan's 60.
   is not found. The plan keeps the phase fixed after lock. Either the drift or the
   acquisition's choice of phase has to be fixed, so the row is listed in signoff/pending
   with these figures.
+
+  Second attempt, on b0c8019 (schematic). The run was repeated with the gate-bias nodes
+  saved, at reltol 1e-5 and at 1e-6 (VIODEMOD_RELTOL_SCALE=0.1). At 1e-5 vbf rose 1.5 mV
+  over the 430 us record, because the Newton residuals at the gates leave about 5 uV of
+  DC between each gate and vbf, about 0.1 nA into the 31 pF. At 1e-6 vbf moved only
+  0.2 mV, yet the run failed the same way at bit 13, and vavg - venv still went from
+  +138/-94 mV to +167/-77 mV. So the drift is the loop settling from the search's
+  constant carrier to the modulated one, and it is not what drops the bit. The cause is the
+  kept decision's place. At 600 mV and ff_hot the envelope rises within 0.5 us of a data
+  edge, while it takes longer than that to fall. The kept decision lies 0.5 us after the
+  next data edge, so a 0 before a 1 is read at vavg - venv between -10 and +13 mV, on the
+  crossing, and the falling ones read the old bit at +56 to +95 mV. Where it read +13 mV
+  (bit 12 of the record, 255 us) the kept decision took the next 1, and the phase moved.
+  Neither the tolerance nor the filter is the fix. It is the same two-decisions-a-bit
+  limit as eye_near_crossing, here at the stated phase, so both rows stay listed.
