@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from viodemod.noise import device_noise, group_noise, read_contributions
+from viodemod.noise import bias_network, device_noise, group_noise, read_contributions
 
 CASE = "tests/cases/noise_contributions.txt"
 
@@ -57,3 +57,15 @@ def test_missing_and_garbled_fail(tmp_path):
     header_only.write_text(names + "\n")
     with pytest.raises(ValueError):
         read_contributions(header_only)
+
+
+def test_bias_network_from_nets():
+    schematic = bias_network(open("tests/cases/noise_cells_schematic.spice").read())
+    assert schematic == ["xdetector.xmpb", "xdetector.xmna", "xdetector.xrbp", "xdetector.xmps"]
+    extracted = bias_network(open("tests/cases/noise_cells_extracted.spice").read())
+    assert extracted == ["xdetector.x0", "xdetector.x4", "xdetector.x5"]
+
+
+def test_bias_network_needs_the_detector():
+    with pytest.raises(ValueError):
+        bias_network(".subckt averaging_filter vss venv vavg\n.ends\n")

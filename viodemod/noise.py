@@ -6,20 +6,16 @@ import re
 import sys
 from pathlib import Path
 
-# The reference, the replica and the gate-bias path of the envelope detector, which reach venv
-# through the pair's gates, and the mirror that biases the comparator.
-BIAS_NETWORK = (
-    "xdetector.xmpa", "xdetector.xmpb", "xdetector.xmpc", "xdetector.xmps", "xdetector.xmpr",
-    "xdetector.xmna", "xdetector.xmnb",
-    "xdetector.xmnc1a", "xdetector.xmnc1b", "xdetector.xmnc1c", "xdetector.xmnc1d",
-    "xdetector.xmnc1e", "xdetector.xmnc1f", "xdetector.xmnc2a", "xdetector.xmnc2b",
-    "xdetector.xmnc2c",
-    "xdetector.xms1", "xdetector.xms2", "xdetector.xms3",
-    "xdetector.xmrr", "xdetector.xm1r", "xdetector.xm3r", "xdetector.xmrf",
-    "xdetector.xcfm", "xdetector.xmrs", "xdetector.xmfs", "xdetector.xmfs2",
-    "xdetector.xrbp", "xdetector.xrbn",
-)
-
+# Nets of the envelope detector's reference, replica, start-up and gate-bias path, and of the
+# mirror that biases the comparator. A device is in the bias network when its drain, gate or
+# source is on one of them, which holds for the schematic and for Magic's extraction alike,
+# since the extracted netlist keeps the schematic's net names and only renames devices.
+BIAS_NETS = frozenset({
+    "pb", "a", "x", "g", "t1", "t2", "b1", "b2", "b3", "b4", "b5", "st",
+    "yn", "vb", "sr", "vbf", "fs", "fsm", "ibias",
+})
+DETECTOR = ("envelope_detector", "xdetector")
+NOISY_MODEL = re.compile(r"^sky130_fd_pr__(nfet|pfet|res)\w*$", re.IGNORECASE)
 TOTAL = "onoise_total"
 # m.<path>.<model>, or r.<path>.<segment> for the kit's resistor subcircuits; the part
 # names (.id, .1overf, _thermal and so on) split one device's figure and are skipped
@@ -78,12 +74,56 @@ def group_noise(contributions, instances, tolerance=0.01):
     return total, group
 
 
+def subcircuit_devices(netlist, name):
+    """Instance name, nodes and model of every kit device in one subcircuit of a netlist text."""
+    lines = []
+    for line in netlist.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    inside = False
+    devices = []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == name.lower()
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            devices.append((keyword, [node.lower() for node in nodes], model))
+    if not devices:
+        raise ValueError(f"no devices of subcircuit {name} in the netlist")
+    return devices
+
+
+def bias_network(netlist):
+    """Instance paths of the noisy devices in the detector's bias network."""
+    cell, instance = DETECTOR
+    group = []
+    for device, nodes, model in subcircuit_devices(netlist, cell):
+        if not NOISY_MODEL.match(model):
+            continue
+        # a MOS's fourth node is its body, a resistor's third its substrate
+        terminals = nodes[:3] if len(nodes) == 4 else nodes[:2]
+        if BIAS_NETS.intersection(terminals):
+            group.append(f"{instance}.{device}")
+    if not group:
+        raise ValueError(f"no device of {cell} sits on the bias nets")
+    return group
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: noise.py CONTRIBUTIONS")
     # signoff starts a bench's post in the project root, with the run folder in SIGNOFF_DIR
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / argv[1]
-    total, bias = group_noise(read_contributions(path), BIAS_NETWORK)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    group = bias_network((folder / "cells.spice").read_text())
+    total, bias = group_noise(read_contributions(folder / argv[1]), group)
     print(f"bias_noise_mv_rms = {bias * 1e3:.4f}")
     print(f"bias_share_pct = {100 * bias ** 2 / total ** 2:.2f}")
 
