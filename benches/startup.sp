@@ -25,14 +25,14 @@ xdut vdd 0 rfp rfn clk q demodulator
 
 .control
 set num_threads=1
-save v(xdut.vavg) v(xdut.venv) @m.xdut.xdetector.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xdut.vavg) v(xdut.venv) v(xdut.ibias)
 op
 let vavg_op = v(xdut.vavg)
-let tail_na = 1e9 * @m.xdut.xdetector.xm5.msky130_fd_pr__pfet_01v8_lvt[id]
+let ibias_op = v(xdut.ibias)
 set vavg_op = "$&vavg_op"
-set tail_na = "$&tail_na"
+set ibias_op = "$&ibias_op"
 echo operating_vavg_v = $vavg_op
-echo tail_current_na = $tail_na
+echo operating_ibias_v = $ibias_op
 
 tran 1u 50.1m 0 1u
 * one clock period each, since the preamp kicks vavg at every edge
@@ -43,7 +43,11 @@ let error_mv = 1000 * abs(vavg_end - $vavg_op)
 print drift_mv
 
 * A dead reference or a level still moving leaves settle_error_mv unprinted, so the row fails.
-let dead = abs($tail_na) lt 6.5
+* The reference is judged by the comparator's bias node, a weak-inversion diode that its mirror
+* feeds, because the extracted detector has no device names to probe. The node sits at 0.29 to
+* 0.40 V over the corners and falls about 85 mV for each decade of current, so 0.2 V is a
+* tenth of the design current at ff_hot and less elsewhere. A dead reference leaves it at 0 V.
+let dead = $ibias_op lt 0.2
 let moving = drift_mv gt 1
 if dead
   echo startup_dead_reference = 1

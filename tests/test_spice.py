@@ -34,8 +34,10 @@ def test_run_fails_on_an_unknown_model(tmp_path):
         spice.run(deck, "model", tmp_path)
 
 
-def test_deck_with_logic_needs_a_finished_search():
-    env = {"header": "h.spice", "netlist": "n.spice", "vdd": "1.8"}
+def test_deck_with_logic_needs_a_finished_search(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt averaging_filter vss venv vavg\n.ends\n")
+    env = {"header": "h.spice", "netlist": str(netlist), "vdd": "1.8"}
     points = [(0.0, 1.0)]
     with pytest.raises(ValueError):
         wholecircuit.deck(env, "t", 0.2, points, 1e-3, logic="x.vvp")
@@ -46,3 +48,15 @@ def test_deck_with_logic_needs_a_finished_search():
     assert "bit_recovery_cosim" in record and "TANK CALIBRATION" not in record
     search = wholecircuit.deck(env, "t", 0.2, points)
     assert "TANK CALIBRATION" in search and "bit_recovery_cosim" not in search
+
+
+def test_includes_leave_out_a_cell_the_netlist_holds(tmp_path):
+    leaves = tmp_path / "leaves.spice"
+    leaves.write_text(".subckt averaging_filter vss venv vavg\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text("* extracted\n.SUBCKT demodulator vdd vss rfp rfn clk q\n.ends\n")
+    with_schematic = spice.includes("header.spice", leaves, ["analog/demodulator.spice"])
+    assert with_schematic.splitlines()[-1].endswith("analog/demodulator.spice")
+    without = spice.includes("header.spice", top, ["analog/demodulator.spice"])
+    assert "analog/demodulator.spice" not in without
+    assert without.splitlines() == [".include header.spice", f".include {top}"]

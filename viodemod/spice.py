@@ -37,9 +37,21 @@ rbias_n rfn {vss} 10meg
 """
 
 
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
 def includes(header, netlist, extra=()):
+    """Include lines for the header, the netlist and the project's own files.
+
+    An extra file that defines a subcircuit the netlist already holds is left out, because
+    once the top cell is drawn the netlist brings its extracted view in place of the schematic.
+    """
+    given = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
     lines = [f".include {header}", f".include {netlist}"]
-    lines += [f".include {ROOT / name}" for name in extra]
+    for name in extra:
+        defined = {cell.lower() for cell in SUBCIRCUIT.findall((ROOT / name).read_text())}
+        if not defined & given:
+            lines.append(f".include {ROOT / name}")
     return "\n".join(lines)
 
 
