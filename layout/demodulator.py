@@ -153,7 +153,467 @@ def averaging_filter(library):
     return cell
 
 
-BLOCKS = [averaging_filter]
+
+# ENVELOPE DETECTOR
+
+DETECTOR = "envelope_detector"
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.4
+TRUNK_PITCH = 1.2
+TRUNK_WIDTH = 0.6
+POWER_WIDTH = 2.0
+
+
+def _detector_devices():
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    mim = "sky130_fd_pr__cap_mim_m3_1"
+    plain = {"nf": 1, "guard": 0, "botc": 0}
+    specs = {
+        "pair": (nfet, {"w": 3, "l": 1, **plain}),
+        "ref": (nfet, {"w": 4, "l": 8, **plain}),
+        "chain": (nfet, {"w": 1, "l": 20, **plain}),
+        "replica": (nfet, {"w": 1, "l": 1, **plain}),
+        "hold": (nfet, {"w": 0.42, "l": 4, **plain}),
+        "kick": (nfet, {"w": 0.42, "l": 1, **plain}),
+        "diode": (nfet, {"w": 10, "l": 1, "nf": 24, "guard": 0, "botc": 0}),
+        "short": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 4, "l": 0.5, **plain}),
+        "mirror": (pfet, {"w": 2, "l": 16, **plain}),
+        "tail": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 6, "l": 2, **plain}),
+        "leak": (pfet, {"w": 2, "l": 0.5, **plain}),
+        "accumulation": ("sky130_fd_pr__pfet_g5v0d10v5", {"w": 22.22, "l": 20, "nf": 1, "guard": 1, "botc": 0}),
+        "bias": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 12.835, "nx": 8, "snake": 1, "guard": 0}),
+        "input": (mim, {"w": 16, "l": 16}),
+        "small": (mim, {"w": 5, "l": 5}),
+        "timer": (mim, {"w": 50, "l": 50, "wmax": 50, "lmax": 50}),
+    }
+    # Magic loads a .mag left by an earlier run and draws over it, so start from none.
+    for stale in DEVICES.glob(f"{DETECTOR}_*.mag"):
+        stale.unlink()
+    cells = generate({f"{DETECTOR}_{name}": spec for name, spec in specs.items()})
+    return {name: cells[f"{DETECTOR}_{name}"] for name in specs}
+
+
+def _box(cell, layer):
+    boxes = shapes(cell, layer)
+    x0 = min(b[0][0] for b in boxes)
+    y0 = min(b[0][1] for b in boxes)
+    x1 = max(b[1][0] for b in boxes)
+    y1 = max(b[1][1] for b in boxes)
+    return x0, y0, x1, y1
+
+
+def _largest(cell, layer):
+    return max(shapes(cell, layer), key=lambda b: (b[1][0] - b[0][0]) * (b[1][1] - b[0][1]))
+
+
+TAPS = {}
+
+
+def _tap_cell(kind, height):
+    """A vertical substrate (p) or n-well (n) tap strip from y = 0 to height, met1 on top.
+
+    Its diffusion reaches down to the row's horizontal tap strip (see _tap_strip).
+    """
+    name = f"{DETECTOR}_{kind}tap_{round(height * 1000)}"
+    if name in TAPS:
+        return TAPS[name]
+    cell = TAPS[name] = gdstk.Cell(name)
+    rect(cell, "tap", -0.205, -1.01, 0.205, height)
+    rect(cell, "psdm" if kind == "p" else "nsdm", -0.33, -1.135, 0.33, height + 0.125)
+    if kind == "n":
+        rect(cell, "nwell", -0.455, -1.19, 0.455, height + 0.18)
+    cuts(cell, "licon", 0.17, 0.18, -0.085, 0.12, 0.085, height - 0.12)
+    rect(cell, "li", -0.085, 0.04, 0.085, height - 0.04)
+    cuts(cell, "mcon", 0.17, 0.2, -0.085, 0.12, 0.085, height - 0.12)
+    rect(cell, "met1", -0.145, 0.06, 0.145, height - 0.06)
+    return cell
+
+
+def _tap_strip(cell, kind, x0, x1):
+    """A horizontal tap under a row, on li only so that the row's met1 stubs can cross it."""
+    rect(cell, "tap", x0, -1.01, x1, -0.6)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, -1.135, x1 + 0.125, -0.475)
+    if kind == "n":
+        rect(cell, "nwell", x0 - 0.18, -1.19, x1 + 0.18, -0.42)
+    cuts(cell, "licon", 0.17, 0.18, x0 + 0.12, -0.89, x1 - 0.12, -0.72)
+    rect(cell, "li", x0 + 0.04, -0.89, x1 - 0.04, -0.72)
+
+
+def _terminal(net, x, y, direction, layer="met1", top=None):
+    return {"net": net, "x": x, "y": y, "dir": direction, "layer": layer, "top": top}
+
+
+def _mos(row, device, x, y, strip_nets, gate):
+    """Places a generated MOS device and lists its strips (stubs down) and gate pads (stubs up)."""
+    place(row["cell"], device, x, y)
+    diff_top = _largest(device, "diff")[1][1]
+    pads, strips = [], []
+    for (x0, y0), (x1, y1) in shapes(device, "met1"):
+        (pads if y0 > diff_top else strips).append((x0 + x, y0 + y, x1 + x, y1 + y))
+    strips.sort()
+    assert len(strips) == len(strip_nets), (len(strips), strip_nets)
+    for (x0, y0, x1, y1), net in zip(strips, strip_nets):
+        row["terminals"].append(_terminal(net, (x0 + x1) / 2, y0, "down", top=y1))
+    for x0, y0, x1, y1 in pads:
+        row["terminals"].append(_terminal(gate, (x0 + x1) / 2, y1, "up"))
+
+
+def _mim(row, device, x, y, top_net, bottom_net, side, bottom_at="right", top_stub=True):
+    """Places a MIM and brings both plates out to met3 stubs on one side (up or down)."""
+    cell = row["cell"]
+    place(cell, device, x, y)
+    (px0, py0), (px1, py1) = _largest(device, "met3")
+    (tx0, ty0), (tx1, ty1) = _largest(device, "met4")
+    px0, px1, tx0, tx1 = px0 + x, px1 + x, tx0 + x, tx1 + x
+    py0, py1, ty0, ty1 = py0 + y, py1 + y, ty0 + y, ty1 + y
+    sign = 1 if side == "up" else -1
+    edge = py1 if side == "up" else py0
+    plate = ty1 if side == "up" else ty0
+    if top_stub:
+        tx = tx0 + 1.0 if bottom_at == "right" else tx1 - 1.0
+        landing = edge + sign * 1.6
+        rect(cell, "met4", tx - 0.3, plate - sign * 0.5, tx + 0.3, landing + sign * 0.3)
+        via(cell, tx - 0.1, landing - 0.1, tx + 0.1, landing + 0.1, "met3", "met4")
+        row["terminals"].append(_terminal(top_net, tx, landing, side, "met3"))
+    bx = px1 - 1.0 if bottom_at == "right" else px0 + 1.0
+    rect(cell, "met3", bx - 0.3, edge - sign * 0.5, bx + 0.3, edge + sign * 0.3)
+    row["terminals"].append(_terminal(bottom_net, bx, edge, side, "met3"))
+    return (tx0, ty0, tx1, ty1)
+
+
+def _resistor(row, device, x, y, nets):
+    """Places a snaked poly resistor with both ends at the bottom, on met1."""
+    cell = row["cell"]
+    place(cell, device, x, y)
+    ends = sorted(shapes(device, "li"))
+    for ((x0, y0), (x1, y1)), net in zip(ends, nets):
+        x0, x1, y0, y1 = x0 + x, x1 + x, y0 + y, y1 + y
+        cuts(cell, "mcon", 0.17, 0.2, x0, y0 + 0.1, x1, y1 - 0.1)
+        rect(cell, "met1", x0, y0, x1, y1)
+        row["terminals"].append(_terminal(net, (x0 + x1) / 2, y0, "down", top=y1))
+
+
+def _new_row(name):
+    return {"cell": gdstk.Cell(f"{DETECTOR}_row_{name}"), "terminals": [], "pins": {}}
+
+
+def _mos_row(name, devices, units, height, tap_kind="p", tap_net="vss", gap=0.4, start=0.0):
+    """A row of devices left to right, bottoms aligned, with a tap strip at each end.
+
+    units holds (device, strip nets, gate net) or a float for extra space.
+    """
+    row = _new_row(name)
+    tap = _tap_cell(tap_kind, height)
+    x = start
+    place(row["cell"], tap, x + 0.455, 0)
+    row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
+    x += 0.91 + 0.5
+    for unit in units:
+        if isinstance(unit, float):
+            x += unit
+            continue
+        device, strip_nets, gate = devices[unit[0]], unit[1], unit[2]
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        _mos(row, device, x - bx0, -by0, strip_nets, gate)
+        x += bx1 - bx0 + gap
+    x += 0.5 - gap
+    place(row["cell"], tap, x + 0.455, 0)
+    row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
+    _tap_strip(row["cell"], tap_kind, start + 0.25, x + 0.66)
+    return row
+
+
+def _accumulation(row, device, cx, cy):
+    """xcfm as 3 x 3 units in abutted guard rings, under the filter stack.
+
+    One long device would leave its middle more than 15 um from an n-tap (LU.3). Each column's
+    gate pads are joined by a met1 line down its middle; the strips reach their ring through mcon.
+    """
+    cell = row["cell"]
+    (dx0, dy0), (dx1, dy1) = _largest(device, "diff")
+    pad = [b for b in shapes(device, "met1") if b[0][1] > dy1][0]
+    strips = [b for b in shapes(device, "met1") if b[0][1] < dy1]
+    ring_x = max(b[1][0] for b in shapes(device, "tap")) - 0.145
+    ring_y = max(b[1][1] for b in shapes(device, "tap")) - 0.145
+    for i in (-1, 0, 1):
+        x = cx + 2 * ring_x * i
+        for j in (-1, 0, 1):
+            y = cy + 2 * ring_y * j
+            place(cell, device, x, y)
+            for (x0, y0), (x1, y1) in strips:
+                rect(cell, "met1", x + x0, y - ring_y - 0.145, x + x1, y + y0 + 0.1)
+                if j > -1:
+                    rect(cell, "mcon", x + x0 + 0.03, y - ring_y - 0.085, x + x1 - 0.03, y - ring_y + 0.085)
+        (px0, py0), (px1, py1) = pad
+        middle = x + (px0 + px1) / 2
+        rect(cell, "met1", middle - 0.115, cy - 2 * ring_y + py0, middle + 0.115, cy + 2 * ring_y + py1)
+        row["terminals"].append(_terminal("vbf", middle, cy + 2 * ring_y + py1, "up"))
+
+    # vss: the bottom ring and a line up the left ring
+    bottom = cy - 3 * ring_y
+    left = cx - 3 * ring_x
+    cuts(cell, "mcon", 0.17, 0.2, left + 0.2, bottom - 0.085, cx + 3 * ring_x - 0.2, bottom + 0.085)
+    rect(cell, "met1", left - 0.115, bottom - 0.145, cx + 3 * ring_x, bottom + 0.145)
+    row["terminals"].append(_terminal("vss", left, bottom, "up"))
+
+
+def _filter_stack(row, ox, oy):
+    """xcf and xcf2 stacked on one 70 x 70 um footprint, drawn directly.
+
+    The generators' via3 and via4 arrays overlap when stacked (cap2m.8), so the top-plate
+    contacts are drawn in alternate stripes. Metal 3 and metal 5 are vss, metal 4 is vbf.
+    """
+    cell = row["cell"]
+    half = 35.0
+    rect(cell, "met3", ox - half - 0.2, oy - half - 0.2, ox + half + 0.2, oy + half + 0.2)
+    rect(cell, "capm", ox - half, oy - half, ox + half, oy + half)
+    rect(cell, "met4", ox - half - 0.4, oy - half - 0.4, ox + half + 0.4, oy + half + 0.4)
+    rect(cell, "cap2m", ox - half, oy - half, ox + half, oy + half)
+    rect(cell, "met5", ox - half + 0.1, oy - half + 0.1, ox + half - 0.1, oy + half - 0.1)
+    for k in range(9):
+        x = ox - 32 + 8 * k
+        cuts(cell, "via3", 0.2, 0.21, x - 1.0, oy - 34.6, x + 1.0, oy + 34.6)
+    for k in range(8):
+        x = ox - 28 + 8 * k
+        cuts(cell, "via4", 0.8, 0.81, x - 1.2, oy - 34.4, x + 1.2, oy + 34.4)
+
+    # vss: metal 5 down to a metal 3 tab of the bottom plate
+    rect(cell, "met3", ox + 20, oy + half, ox + 24, oy + 39.0)
+    rect(cell, "met4", ox + 20.2, oy + 36.5, ox + 23.8, oy + 38.8)
+    cuts(cell, "via3", 0.2, 0.21, ox + 20.4, oy + 36.7, ox + 23.6, oy + 38.6)
+    cuts(cell, "via4", 0.8, 0.81, ox + 20.6, oy + 36.8, ox + 23.4, oy + 38.4)
+    rect(cell, "met5", ox + 20, oy + half - 0.5, ox + 24, oy + 38.8)
+    row["terminals"].append(_terminal("vss", ox + 22, oy + 38.8, "up", "met3"))
+
+    # vbf: metal 4 tab to a metal 3 landing
+    rect(cell, "met4", ox - 30.3, oy + half, ox - 29.7, oy + 37.4)
+    via(cell, ox - 30.1, oy + 37.0, ox - 29.9, oy + 37.2, "met3", "met4")
+    row["terminals"].append(_terminal("vbf", ox - 30, oy + 37.1, "up", "met3"))
+
+
+def _detector_rows(devices):
+    rows = []
+
+    # FILTER CAPACITORS
+    row = _new_row("capacitors")
+    cell = row["cell"]
+    ox, oy = 36.5, 35.5
+    _filter_stack(row, ox, oy)
+    _accumulation(row, devices["accumulation"], ox - 0.7, oy)
+    x = ox + 38.5
+    timer = devices["timer"]
+    (bx0, by0), (bx1, by1) = timer.bounding_box()
+    _mim(row, timer, x - bx0, -by0, "vdd", "fs", "up")
+    x += bx1 - bx0 + 1.5
+    kick = devices["small"]
+    (bx0, by0), (bx1, by1) = kick.bounding_box()
+    _mim(row, kick, x - bx0, -by0, "vdd", "st", "up")
+    rows.append(row)
+
+    # REPLICA AND GATE-BIAS FILTER IN DEEP N-WELL
+    row = _new_row("replica")
+    cell = row["cell"]
+    height = 10.0
+    tap = _tap_cell("p", height)
+    margin, inside, outside = 1.6, 1.5, 0.6
+    x = margin + inside + outside
+    place(cell, tap, x + 0.455, 0)
+    row["terminals"].append(_terminal("vb", x + 0.455, 0.06, "down", top=height - 0.06))
+    left = x - 0.2
+    x += 0.91 + 0.5
+    strips = ["vb" if i % 2 == 0 else "yn" for i in range(25)]
+    for name, nets, gate in (("diode", strips, "yn"), ("chain", ["vbf", "vb"], "yn"),
+                             ("short", ["vbf", "vb"], "fs")):
+        device = devices[name]
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        _mos(row, device, x - bx0, -by0, nets, gate)
+        x += bx1 - bx0 + 0.6
+    _tap_strip(cell, "p", left + 0.2 - 0.205, x - 0.6)
+    top = max(devices["diode"].bounding_box()[1][1] - devices["diode"].bounding_box()[0][1], height)
+    inner = (left - margin, -margin, x - 0.6 + margin, top + margin)
+    deep = (inner[0] - inside, inner[1] - inside, inner[2] + inside, inner[3] + inside)
+    outer = (deep[0] - outside, deep[1] - outside, deep[2] + outside, deep[3] + outside)
+    rect(cell, "dnwell", *deep)
+    rect(cell, "nwell", outer[0], outer[1], inner[0], outer[3])
+    rect(cell, "nwell", inner[2], outer[1], outer[2], outer[3])
+    rect(cell, "nwell", outer[0], outer[1], outer[2], inner[1])
+    rect(cell, "nwell", outer[0], inner[3], outer[2], outer[3])
+    ring_tap = _tap_cell("n", height)
+    ring_x = (inner[2] + outer[2]) / 2
+    place(cell, ring_tap, ring_x, 0)
+    row["terminals"].append(_terminal("vdd", ring_x, 0.06, "down", top=height - 0.06))
+    row["extent"] = outer
+    rows.append(row)
+
+    # MIRROR AND TAIL
+    dummy = ("mirror", ["vdd", "vdd"], "vdd")
+    units = [dummy, ("mirror", ["vdd", "ibias"], "pb"), ("mirror", ["vdd", "g"], "pb"),
+             ("mirror", ["vdd", "pb"], "pb"), ("mirror", ["vdd", "a"], "pb"),
+             ("mirror", ["vdd", "yn"], "pb"), dummy, 0.6,
+             ("tail", ["vdd", "venv"], "vavg"), ("tail", ["venv", "vdd"], "vavg"), 0.4,
+             ("leak", ["st", "vdd"], "vdd")]
+    row = _mos_row("mirror", devices, units, 2.0, tap_kind="n", tap_net="vdd", gap=0.3)
+    (x0, y0), (x1, y1) = row["cell"].bounding_box()
+    rect(row["cell"], "nwell", x0, y0, x1, y1)
+    row["gap_below"] = 4.0
+    rows.append(row)
+
+    # REFERENCE RATIO DEVICES
+    unit_b = ("ref", ["x", "pb"], "a")
+    units = [("ref", ["vss", "vss"], "vss")] + [unit_b] * 4 + [("ref", ["vss", "a"], "a")] \
+        + [unit_b] * 4 + [("ref", ["vss", "vss"], "vss")]
+    rows.append(_mos_row("reference", devices, units, 4.0))
+
+    # SELF-CASCODE STACKS AND START-UP
+    units = [("chain", ["g", "t1"], "g"), ("chain", ["t1", "t2"], "g"), ("chain", ["t2", "x"], "g"),
+             ("chain", ["x", "b1"], "g"), ("chain", ["b1", "b2"], "g"), 0.4,
+             ("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
+             ("hold", ["st", "vss"], "a"), ("kick", ["pb", "vss"], "st")]
+    rows.append(_mos_row("stack_top", devices, units, 1.0))
+    units = [("chain", ["b2", "b3"], "g"), ("chain", ["b3", "b4"], "g"), ("chain", ["b4", "b5"], "g"),
+             ("chain", ["b5", "vss"], "g"), 0.4,
+             ("chain", ["fs", "fsm"], "sr"), ("chain", ["fsm", "vss"], "sr")]
+    rows.append(_mos_row("stack_bottom", devices, units, 1.0))
+
+    # PAIR AND DEGENERATION
+    dummy = ("pair", ["vss", "vss"], "vss")
+    three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
+    order = [three, four, four, three, four, three, three, four]
+    rows.append(_mos_row("degeneration", devices, [dummy] + order + [dummy], 3.0, gap=0.5))
+    one, two = ("pair", ["s1", "venv"], "g1"), ("pair", ["s2", "venv"], "g2")
+    order = [one, two, two, one, two, one, one, two]
+    rows.append(_mos_row("pair", devices, [dummy] + order + [dummy], 3.0, gap=0.5))
+
+    # INPUT COUPLING
+    row = _new_row("coupling")
+    x = 0.0
+    pins = {}
+    for kind, nets in (("mim", ("rfp", "g1", "right")), ("res", ("g1", "vbf")), ("res", ("vbf", "g2")),
+                       ("mim", ("rfn", "g2", "left")), ("mim", ("venv", "vss", "right"))):
+        device = devices["input"] if nets[0] in ("rfp", "rfn") else devices["small"] if kind == "mim" else devices["bias"]
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        if kind == "mim":
+            pad = nets[0] in ("rfp", "rfn")
+            plate = _mim(row, device, x - bx0, -by0, nets[0], nets[1], "down", bottom_at=nets[2], top_stub=not pad)
+            if pad:
+                pins[nets[0]] = plate
+        else:
+            _resistor(row, device, x - bx0, -by0, nets)
+        x += bx1 - bx0 + 2.0
+    row["pins"] = pins
+    rows.append(row)
+    return rows
+
+
+def envelope_detector(library):
+    devices = _detector_devices()
+    rows = _detector_rows(devices)
+    cell = gdstk.Cell(DETECTOR)
+
+    # BRIDGES BETWEEN NEIGHBOURING STRIPS
+    counts = {}
+    for index, row in enumerate(rows):
+        for terminal in row["terminals"]:
+            counts.setdefault(terminal["net"], set()).add((index, terminal["dir"]))
+    outputs = {"vdd", "vss", "venv", "vavg", "ibias", "rfp", "rfn"}
+    for row in rows:
+        down = sorted((t for t in row["terminals"] if t["dir"] == "down"), key=lambda t: t["x"])
+        bridged = []
+        for left, right in zip(down, down[1:]):
+            net = left["net"]
+            same = [t for t in row["terminals"] if t["net"] == net]
+            if net != right["net"] or len(same) != 2 or len(counts[net]) != 1 or net in outputs:
+                continue
+            if left["layer"] != "met1" or right["layer"] != "met1":
+                continue
+            y0, y1 = max(left["y"], right["y"]), min(left["top"], right["top"])
+            middle = (y0 + y1) / 2
+            rect(row["cell"], "met1", left["x"], middle - 0.115, right["x"], middle + 0.115)
+            bridged += [left, right]
+        row["terminals"] = [t for t in row["terminals"] if not any(t is b for b in bridged)]
+
+    # ROW STACK
+    cursor = 0.0
+    zones = {}
+    for index, row in enumerate(rows):
+        (x0, y0), (x1, y1) = row["cell"].bounding_box()
+        if "extent" in row:
+            y0, y1 = min(y0, row["extent"][1]), max(y1, row["extent"][3])
+        below = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == "down"))
+        above = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == "up"))
+        cursor += row.get("gap_below", 0.0)
+        zone_below = len(below) * TRACK_PITCH + 0.8 if below else 0.0
+        shift = cursor + zone_below - y0
+        place(cell, row["cell"], 0, shift)
+        row["shift"] = shift
+        for i, net in enumerate(below):
+            zones[(index, "down", net)] = shift + y0 - 0.8 - i * TRACK_PITCH
+        for i, net in enumerate(above):
+            zones[(index, "up", net)] = shift + y1 + 0.8 + i * TRACK_PITCH
+        cursor = shift + y1 + (len(above) * TRACK_PITCH + 0.8 if above else 0.0) + 0.6
+    top = cursor
+    right = max(r["cell"].bounding_box()[1][0] for r in rows)
+
+    # STUBS
+    spans = {}
+    for index, row in enumerate(rows):
+        for t in row["terminals"]:
+            track = zones[(index, t["dir"], t["net"])]
+            y = t["y"] + row["shift"]
+            width = 0.23 if t["layer"] == "met1" else 0.6
+            rect(cell, t["layer"], t["x"] - width / 2, y, t["x"] + width / 2, track)
+            if t["layer"] == "met1":
+                via(cell, t["x"] - 0.075, track - 0.075, t["x"] + 0.075, track + 0.075, "met1", "met2")
+            else:
+                via(cell, t["x"] - 0.1, track - 0.1, t["x"] + 0.1, track + 0.1, "met2", "met3")
+            low, high = spans.get((index, t["dir"], t["net"]), (t["x"], t["x"]))
+            spans[(index, t["dir"], t["net"])] = (min(low, t["x"]), max(high, t["x"]))
+
+    # TRUNKS
+    tracks = {}
+    for key, y in zones.items():
+        tracks.setdefault(key[2], []).append((key, y))
+    power = ["vss", "vdd"]
+    trunk_x = {}
+    x = right + 2.5
+    for net in sorted(tracks, key=lambda n: (n in power, n)):
+        if len(tracks[net]) > 1 or net in outputs:
+            if net in power:
+                x += (POWER_WIDTH - TRUNK_WIDTH) / 2 + 0.3
+            trunk_x[net] = x
+            x += TRUNK_PITCH if net not in power else POWER_WIDTH / 2 + TRUNK_PITCH
+    for net, items in tracks.items():
+        width = POWER_WIDTH if net in power else TRUNK_WIDTH
+        for key, y in items:
+            low, high = spans[key]
+            end = trunk_x.get(net, high)
+            rect(cell, "met2", low - 0.16, y - TRACK_WIDTH / 2,
+                 end + (width / 2 if net in trunk_x else 0.16), y + TRACK_WIDTH / 2)
+            if net in trunk_x:
+                half = width / 2 - 0.1
+                via(cell, end - half, y - 0.1, end + half, y + 0.1, "met2", "met3")
+        if net in trunk_x:
+            ys = [y for _, y in items]
+            low, high = min(ys) - 0.3, max(ys) + 0.3
+            tx = trunk_x[net]
+            if net in power:
+                pin(cell, "met3", tx - width / 2, 0, tx + width / 2, top, net)
+            elif net in outputs:
+                rect(cell, "met3", tx - width / 2, 0, tx + width / 2, high)
+                pin(cell, "met3", tx - width / 2, 0, tx + width / 2, 2.0, net)
+            else:
+                rect(cell, "met3", tx - width / 2, low, tx + width / 2, high)
+
+    # RF PINS
+    coupling = rows[-1]
+    for net, (tx0, ty0, tx1, ty1) in coupling["pins"].items():
+        cx = (tx0 + tx1) / 2
+        y = ty1 + coupling["shift"]
+        rect(cell, "met4", cx - 1.5, y - 1.0, cx + 1.5, top)
+        pin(cell, "met4", cx - 1.5, top - 2.0, cx + 1.5, top, net)
+    return cell
+
+BLOCKS = [averaging_filter, envelope_detector]
 
 
 def main():
