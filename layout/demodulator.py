@@ -159,8 +159,7 @@ def averaging_filter(library):
 DETECTOR = "envelope_detector"
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
-TRUNK_PITCH = 1.2
-TRUNK_WIDTH = 0.6
+TRUNK_WIDTH = 0.4
 POWER_WIDTH = 2.0
 
 
@@ -294,18 +293,18 @@ def _resistor(row, device, x, y, nets):
 
 
 def _new_row(name):
-    return {"cell": gdstk.Cell(f"{DETECTOR}_row_{name}"), "terminals": [], "pins": {}}
+    return {"cell": gdstk.Cell(f"{DETECTOR}_row_{name}"), "terminals": [], "pins": {}, "extents": []}
 
 
-def _mos_row(name, devices, units, height, tap_kind="p", tap_net="vss", gap=0.4, start=0.0):
-    """A row of devices left to right, bottoms aligned, with a tap strip at each end.
+def _mos_segment(row, devices, x, units, height, tap_kind="p", tap_net="vss", gap=0.4):
+    """Devices left to right from x, bottoms aligned at 0, with a tap strip at each end and under them.
 
-    units holds (device, strip nets, gate net) or a float for extra space.
+    units holds (device, strip nets, gate net) or a float for extra space. Returns the right end.
     """
-    row = _new_row(name)
+    cell = row["cell"]
     tap = _tap_cell(tap_kind, height)
-    x = start
-    place(row["cell"], tap, x + 0.455, 0)
+    start = x
+    place(cell, tap, x + 0.455, 0)
     row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
     x += 0.91 + 0.5
     for unit in units:
@@ -317,10 +316,51 @@ def _mos_row(name, devices, units, height, tap_kind="p", tap_net="vss", gap=0.4,
         _mos(row, device, x - bx0, -by0, strip_nets, gate)
         x += bx1 - bx0 + gap
     x += 0.5 - gap
-    place(row["cell"], tap, x + 0.455, 0)
+    place(cell, tap, x + 0.455, 0)
     row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
-    _tap_strip(row["cell"], tap_kind, start + 0.25, x + 0.66)
-    return row
+    _tap_strip(cell, tap_kind, start + 0.25, x + 0.66)
+    if tap_kind == "n":
+        top = max(devices[u[0]].bounding_box()[1][1] - devices[u[0]].bounding_box()[0][1]
+                  for u in units if not isinstance(u, float))
+        rect(cell, "nwell", start, -1.19, x + 0.91, top)
+    return x + 0.91
+
+
+def _deep_segment(row, devices, x):
+    """xmrr, xmrf and xmrs in a p-well on vb inside deep n-well, with an n-well ring on vdd."""
+    cell = row["cell"]
+    height = 10.0
+    margin, inside, outside = 1.6, 1.5, 0.6
+    x += margin + inside + outside
+    tap = _tap_cell("p", height)
+    place(cell, tap, x + 0.455, 0)
+    row["terminals"].append(_terminal("vb", x + 0.455, 0.06, "down", top=height - 0.06))
+    left = x - 0.2
+    x += 0.91 + 0.5
+    strips = ["vb" if i % 2 == 0 else "yn" for i in range(25)]
+    for name, nets, gate in (("diode", strips, "yn"), ("chain", ["vbf", "vb"], "yn"),
+                             ("short", ["vbf", "vb"], "fs")):
+        device = devices[name]
+        (bx0, by0), (bx1, by1) = device.bounding_box()
+        _mos(row, device, x - bx0, -by0, nets, gate)
+        x += bx1 - bx0 + 0.6
+    _tap_strip(cell, "p", left + 0.2 - 0.205, x - 0.6)
+    (bx0, by0), (bx1, by1) = devices["diode"].bounding_box()
+    top = max(by1 - by0, height)
+    inner = (left - margin, -margin, x - 0.6 + margin, top + margin)
+    deep = (inner[0] - inside, inner[1] - inside, inner[2] + inside, inner[3] + inside)
+    outer = (deep[0] - outside, deep[1] - outside, deep[2] + outside, deep[3] + outside)
+    rect(cell, "dnwell", *deep)
+    rect(cell, "nwell", outer[0], outer[1], inner[0], outer[3])
+    rect(cell, "nwell", inner[2], outer[1], outer[2], outer[3])
+    rect(cell, "nwell", outer[0], outer[1], outer[2], inner[1])
+    rect(cell, "nwell", outer[0], inner[3], outer[2], outer[3])
+    ring_tap = _tap_cell("n", height)
+    ring_x = (inner[2] + outer[2]) / 2
+    place(cell, ring_tap, ring_x, 0)
+    row["terminals"].append(_terminal("vdd", ring_x, 0.06, "down", top=height - 0.06))
+    row["extents"].append(outer)
+    return outer[2]
 
 
 def _accumulation(row, device, cx, cy):
@@ -391,109 +431,82 @@ def _filter_stack(row, ox, oy):
     row["terminals"].append(_terminal("vbf", ox - 30, oy + 37.1, "up", "met3"))
 
 
+CHANNEL = 4.4  # output trunks between the filter stack and xcfs
+
+
 def _detector_rows(devices):
     rows = []
 
     # FILTER CAPACITORS
     row = _new_row("capacitors")
-    cell = row["cell"]
     ox, oy = 36.5, 35.5
     _filter_stack(row, ox, oy)
     _accumulation(row, devices["accumulation"], ox - 0.7, oy)
-    x = ox + 38.5
+    row["channel"] = ox + 35.2 + 1.5
     timer = devices["timer"]
     (bx0, by0), (bx1, by1) = timer.bounding_box()
-    _mim(row, timer, x - bx0, -by0, "vdd", "fs", "up")
-    x += bx1 - bx0 + 1.5
-    kick = devices["small"]
-    (bx0, by0), (bx1, by1) = kick.bounding_box()
-    _mim(row, kick, x - bx0, -by0, "vdd", "st", "up")
+    _mim(row, timer, row["channel"] + CHANNEL - bx0, -by0, "vdd", "fs", "up", bottom_at="left")
     rows.append(row)
 
-    # REPLICA AND GATE-BIAS FILTER IN DEEP N-WELL
-    row = _new_row("replica")
-    cell = row["cell"]
-    height = 10.0
-    tap = _tap_cell("p", height)
-    margin, inside, outside = 1.6, 1.5, 0.6
-    x = margin + inside + outside
-    place(cell, tap, x + 0.455, 0)
-    row["terminals"].append(_terminal("vb", x + 0.455, 0.06, "down", top=height - 0.06))
-    left = x - 0.2
-    x += 0.91 + 0.5
-    strips = ["vb" if i % 2 == 0 else "yn" for i in range(25)]
-    for name, nets, gate in (("diode", strips, "yn"), ("chain", ["vbf", "vb"], "yn"),
-                             ("short", ["vbf", "vb"], "fs")):
-        device = devices[name]
-        (bx0, by0), (bx1, by1) = device.bounding_box()
-        _mos(row, device, x - bx0, -by0, nets, gate)
-        x += bx1 - bx0 + 0.6
-    _tap_strip(cell, "p", left + 0.2 - 0.205, x - 0.6)
-    top = max(devices["diode"].bounding_box()[1][1] - devices["diode"].bounding_box()[0][1], height)
-    inner = (left - margin, -margin, x - 0.6 + margin, top + margin)
-    deep = (inner[0] - inside, inner[1] - inside, inner[2] + inside, inner[3] + inside)
-    outer = (deep[0] - outside, deep[1] - outside, deep[2] + outside, deep[3] + outside)
-    rect(cell, "dnwell", *deep)
-    rect(cell, "nwell", outer[0], outer[1], inner[0], outer[3])
-    rect(cell, "nwell", inner[2], outer[1], outer[2], outer[3])
-    rect(cell, "nwell", outer[0], outer[1], outer[2], inner[1])
-    rect(cell, "nwell", outer[0], inner[3], outer[2], outer[3])
-    ring_tap = _tap_cell("n", height)
-    ring_x = (inner[2] + outer[2]) / 2
-    place(cell, ring_tap, ring_x, 0)
-    row["terminals"].append(_terminal("vdd", ring_x, 0.06, "down", top=height - 0.06))
-    row["extent"] = outer
+    # CHAIN, LOWER HALF
+    row = _new_row("chain_lower")
+    units = [("chain", ["b2", "b3"], "g"), ("chain", ["b3", "b4"], "g"), ("chain", ["b4", "b5"], "g"),
+             ("chain", ["b5", "vss"], "g"), 0.4,
+             ("chain", ["fs", "fsm"], "sr"), ("chain", ["fsm", "vss"], "sr")]
+    _mos_segment(row, devices, 0.0, units, 1.0)
+    rows.append(row)
+
+    # CHAIN, UPPER HALF AND START-UP
+    row = _new_row("chain_upper")
+    units = [("chain", ["g", "t1"], "g"), ("chain", ["t1", "t2"], "g"), ("chain", ["t2", "x"], "g"),
+             ("chain", ["x", "b1"], "g"), ("chain", ["b1", "b2"], "g"), 0.4,
+             ("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
+             ("hold", ["st", "vss"], "a"), ("kick", ["pb", "vss"], "st")]
+    _mos_segment(row, devices, 0.0, units, 1.0)
+    rows.append(row)
+
+    # REFERENCE RATIO DEVICES
+    row = _new_row("reference")
+    unit_b = ("ref", ["x", "pb"], "a")
+    units = [("ref", ["vss", "vss"], "vss")] + [unit_b] * 4 + [("ref", ["vss", "a"], "a")] \
+        + [unit_b] * 4 + [("ref", ["vss", "vss"], "vss")]
+    _mos_segment(row, devices, 0.0, units, 4.0)
     rows.append(row)
 
     # MIRROR AND TAIL
+    row = _new_row("mirror")
     dummy = ("mirror", ["vdd", "vdd"], "vdd")
     units = [dummy, ("mirror", ["vdd", "ibias"], "pb"), ("mirror", ["vdd", "g"], "pb"),
              ("mirror", ["vdd", "pb"], "pb"), ("mirror", ["vdd", "a"], "pb"),
              ("mirror", ["vdd", "yn"], "pb"), dummy, 0.6,
              ("tail", ["vdd", "venv"], "vavg"), ("tail", ["venv", "vdd"], "vavg"), 0.4,
              ("leak", ["st", "vdd"], "vdd")]
-    row = _mos_row("mirror", devices, units, 2.0, tap_kind="n", tap_net="vdd", gap=0.3)
-    (x0, y0), (x1, y1) = row["cell"].bounding_box()
-    rect(row["cell"], "nwell", x0, y0, x1, y1)
-    row["gap_below"] = 4.0
+    _mos_segment(row, devices, 0.0, units, 2.0, tap_kind="n", tap_net="vdd", gap=0.3)
     rows.append(row)
 
-    # REFERENCE RATIO DEVICES
-    unit_b = ("ref", ["x", "pb"], "a")
-    units = [("ref", ["vss", "vss"], "vss")] + [unit_b] * 4 + [("ref", ["vss", "a"], "a")] \
-        + [unit_b] * 4 + [("ref", ["vss", "vss"], "vss")]
-    rows.append(_mos_row("reference", devices, units, 4.0))
-
-    # SELF-CASCODE STACKS AND START-UP
-    units = [("chain", ["g", "t1"], "g"), ("chain", ["t1", "t2"], "g"), ("chain", ["t2", "x"], "g"),
-             ("chain", ["x", "b1"], "g"), ("chain", ["b1", "b2"], "g"), 0.4,
-             ("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
-             ("hold", ["st", "vss"], "a"), ("kick", ["pb", "vss"], "st")]
-    rows.append(_mos_row("stack_top", devices, units, 1.0))
-    units = [("chain", ["b2", "b3"], "g"), ("chain", ["b3", "b4"], "g"), ("chain", ["b4", "b5"], "g"),
-             ("chain", ["b5", "vss"], "g"), 0.4,
-             ("chain", ["fs", "fsm"], "sr"), ("chain", ["fsm", "vss"], "sr")]
-    rows.append(_mos_row("stack_bottom", devices, units, 1.0))
-
-    # PAIR AND DEGENERATION
+    # PAIR, DEGENERATION AND DEEP N-WELL
+    row = _new_row("pair")
     dummy = ("pair", ["vss", "vss"], "vss")
-    three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
-    order = [three, four, four, three, four, three, three, four]
-    rows.append(_mos_row("degeneration", devices, [dummy] + order + [dummy], 3.0, gap=0.5))
     one, two = ("pair", ["s1", "venv"], "g1"), ("pair", ["s2", "venv"], "g2")
-    order = [one, two, two, one, two, one, one, two]
-    rows.append(_mos_row("pair", devices, [dummy] + order + [dummy], 3.0, gap=0.5))
+    three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
+    units = [dummy, one, two, two, one, two, one, one, two, dummy, 0.6,
+             dummy, three, four, four, three, four, three, three, four, dummy]
+    x = _mos_segment(row, devices, 0.0, units, 3.0, gap=0.5)
+    _deep_segment(row, devices, x + 3.0)
+    row["gap_below"] = 2.0
+    rows.append(row)
 
     # INPUT COUPLING
     row = _new_row("coupling")
     x = 0.0
     pins = {}
     for kind, nets in (("mim", ("rfp", "g1", "right")), ("res", ("g1", "vbf")), ("res", ("vbf", "g2")),
-                       ("mim", ("rfn", "g2", "left")), ("mim", ("venv", "vss", "right"))):
-        device = devices["input"] if nets[0] in ("rfp", "rfn") else devices["small"] if kind == "mim" else devices["bias"]
+                       ("mim", ("rfn", "g2", "left")), ("mim", ("venv", "vss", "right")),
+                       ("mim", ("vdd", "st", "right"))):
+        pad = nets[0] in ("rfp", "rfn")
+        device = devices["input"] if pad else devices["small"] if kind == "mim" else devices["bias"]
         (bx0, by0), (bx1, by1) = device.bounding_box()
         if kind == "mim":
-            pad = nets[0] in ("rfp", "rfn")
             plate = _mim(row, device, x - bx0, -by0, nets[0], nets[1], "down", bottom_at=nets[2], top_stub=not pad)
             if pad:
                 pins[nets[0]] = plate
@@ -509,25 +522,25 @@ def envelope_detector(library):
     devices = _detector_devices()
     rows = _detector_rows(devices)
     cell = gdstk.Cell(DETECTOR)
+    outputs = ["venv", "vavg", "ibias"]
+    power = ["vss", "vdd"]
 
     # BRIDGES BETWEEN NEIGHBOURING STRIPS
-    counts = {}
+    rows_of = {}
     for index, row in enumerate(rows):
         for terminal in row["terminals"]:
-            counts.setdefault(terminal["net"], set()).add((index, terminal["dir"]))
-    outputs = {"vdd", "vss", "venv", "vavg", "ibias", "rfp", "rfn"}
+            rows_of.setdefault(terminal["net"], set()).add(index)
     for row in rows:
         down = sorted((t for t in row["terminals"] if t["dir"] == "down"), key=lambda t: t["x"])
         bridged = []
         for left, right in zip(down, down[1:]):
             net = left["net"]
             same = [t for t in row["terminals"] if t["net"] == net]
-            if net != right["net"] or len(same) != 2 or len(counts[net]) != 1 or net in outputs:
+            if net != right["net"] or len(same) != 2 or len(rows_of[net]) != 1 or net in outputs + power:
                 continue
             if left["layer"] != "met1" or right["layer"] != "met1":
                 continue
-            y0, y1 = max(left["y"], right["y"]), min(left["top"], right["top"])
-            middle = (y0 + y1) / 2
+            middle = (max(left["y"], right["y"]) + min(left["top"], right["top"])) / 2
             rect(row["cell"], "met1", left["x"], middle - 0.115, right["x"], middle + 0.115)
             bridged += [left, right]
         row["terminals"] = [t for t in row["terminals"] if not any(t is b for b in bridged)]
@@ -537,25 +550,28 @@ def envelope_detector(library):
     zones = {}
     for index, row in enumerate(rows):
         (x0, y0), (x1, y1) = row["cell"].bounding_box()
-        if "extent" in row:
-            y0, y1 = min(y0, row["extent"][1]), max(y1, row["extent"][3])
-        below = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == "down"))
-        above = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == "up"))
+        for extent in row["extents"]:
+            y0, y1 = min(y0, extent[1]), max(y1, extent[3])
+        nets = {}
+        for direction in ("down", "up"):
+            found = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == direction))
+            nets[direction] = sorted(found, key=lambda net: net != "venv")
         cursor += row.get("gap_below", 0.0)
-        zone_below = len(below) * TRACK_PITCH + 0.8 if below else 0.0
+        zone_below = len(nets["down"]) * TRACK_PITCH + 0.8 if nets["down"] else 0.0
         shift = cursor + zone_below - y0
         place(cell, row["cell"], 0, shift)
         row["shift"] = shift
-        for i, net in enumerate(below):
+        for i, net in enumerate(nets["down"]):
             zones[(index, "down", net)] = shift + y0 - 0.8 - i * TRACK_PITCH
-        for i, net in enumerate(above):
+        for i, net in enumerate(nets["up"]):
             zones[(index, "up", net)] = shift + y1 + 0.8 + i * TRACK_PITCH
-        cursor = shift + y1 + (len(above) * TRACK_PITCH + 0.8 if above else 0.0) + 0.6
+        cursor = shift + y1 + (len(nets["up"]) * TRACK_PITCH + 0.8 if nets["up"] else 0.0) + 0.6
     top = cursor
     right = max(r["cell"].bounding_box()[1][0] for r in rows)
 
     # STUBS
     spans = {}
+    obstacles = []
     for index, row in enumerate(rows):
         for t in row["terminals"]:
             track = zones[(index, t["dir"], t["net"])]
@@ -566,6 +582,7 @@ def envelope_detector(library):
                 via(cell, t["x"] - 0.075, track - 0.075, t["x"] + 0.075, track + 0.075, "met1", "met2")
             else:
                 via(cell, t["x"] - 0.1, track - 0.1, t["x"] + 0.1, track + 0.1, "met2", "met3")
+                obstacles.append((t["x"], min(y, track) - 0.5, max(y, track) + 0.5))
             low, high = spans.get((index, t["dir"], t["net"]), (t["x"], t["x"]))
             spans[(index, t["dir"], t["net"])] = (min(low, t["x"]), max(high, t["x"]))
 
@@ -573,36 +590,44 @@ def envelope_detector(library):
     tracks = {}
     for key, y in zones.items():
         tracks.setdefault(key[2], []).append((key, y))
-    power = ["vss", "vdd"]
-    trunk_x = {}
-    x = right + 2.5
-    for net in sorted(tracks, key=lambda n: (n in power, n)):
-        if len(tracks[net]) > 1 or net in outputs:
-            if net in power:
-                x += (POWER_WIDTH - TRUNK_WIDTH) / 2 + 0.3
-            trunk_x[net] = x
-            x += TRUNK_PITCH if net not in power else POWER_WIDTH / 2 + TRUNK_PITCH
+    trunks = {}
+    channel = rows[0]["channel"]
+    for k, net in enumerate(outputs):
+        trunks[net] = (channel + 0.5 + k * 0.9, 0.0, max(y for _, y in tracks[net]) + 0.3)
+    strap = right + 1.0
+    for net in power:
+        trunks[net] = (strap + POWER_WIDTH / 2, 0.0, top)
+        strap += POWER_WIDTH + 1.0
+    others = [net for net in tracks if net not in trunks and len(tracks[net]) > 1]
+    others.sort(key=lambda net: -(max(y for _, y in tracks[net]) - min(y for _, y in tracks[net])))
+    for net in others:
+        low = min(y for _, y in tracks[net]) - 0.3
+        high = max(y for _, y in tracks[net]) + 0.3
+        x = right - 0.5
+        while True:
+            taken = any(abs(tx - x) < 0.85 and ty0 < high + 0.6 and low - 0.6 < ty1 for tx, ty0, ty1 in trunks.values())
+            blocked = any(abs(ox - x) < 0.85 and oy0 < high and low < oy1 for ox, oy0, oy1 in obstacles)
+            if not taken and not blocked:
+                break
+            x -= 0.9
+        trunks[net] = (x, low, high)
+
     for net, items in tracks.items():
         width = POWER_WIDTH if net in power else TRUNK_WIDTH
+        tx = trunks[net][0] if net in trunks else None
         for key, y in items:
             low, high = spans[key]
-            end = trunk_x.get(net, high)
-            rect(cell, "met2", low - 0.16, y - TRACK_WIDTH / 2,
-                 end + (width / 2 if net in trunk_x else 0.16), y + TRACK_WIDTH / 2)
-            if net in trunk_x:
-                half = width / 2 - 0.1
-                via(cell, end - half, y - 0.1, end + half, y + 0.1, "met2", "met3")
-        if net in trunk_x:
-            ys = [y for _, y in items]
-            low, high = min(ys) - 0.3, max(ys) + 0.3
-            tx = trunk_x[net]
-            if net in power:
-                pin(cell, "met3", tx - width / 2, 0, tx + width / 2, top, net)
-            elif net in outputs:
-                rect(cell, "met3", tx - width / 2, 0, tx + width / 2, high)
-                pin(cell, "met3", tx - width / 2, 0, tx + width / 2, 2.0, net)
-            else:
-                rect(cell, "met3", tx - width / 2, low, tx + width / 2, high)
+            if tx is not None:
+                low, high = min(low, tx - width / 2 + 0.16), max(high, tx + width / 2 - 0.16)
+                via(cell, tx - width / 2 + 0.1, y - 0.1, tx + width / 2 - 0.1, y + 0.1, "met2", "met3")
+            rect(cell, "met2", low - 0.16, y - TRACK_WIDTH / 2, high + 0.16, y + TRACK_WIDTH / 2)
+    for net, (tx, low, high) in trunks.items():
+        width = POWER_WIDTH if net in power else TRUNK_WIDTH
+        rect(cell, "met3", tx - width / 2, low, tx + width / 2, high)
+        if net in power:
+            pin(cell, "met3", tx - width / 2, 0, tx + width / 2, top, net)
+        elif net in outputs:
+            pin(cell, "met3", tx - width / 2, 0, tx + width / 2, 2.0, net)
 
     # RF PINS
     coupling = rows[-1]
