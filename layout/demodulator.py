@@ -157,8 +157,8 @@ def averaging_filter(library):
 # ENVELOPE DETECTOR
 
 DETECTOR = "envelope_detector"
-TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.32
 TRUNK_WIDTH = 0.4
 POWER_WIDTH = 2.0
 
@@ -431,7 +431,7 @@ def _filter_stack(row, ox, oy):
     row["terminals"].append(_terminal("vbf", ox - 30, oy + 37.1, "up", "met3"))
 
 
-CHANNEL = 4.4  # output trunks between the filter stack and xcfs
+CHANNEL = 5.0  # output trunks between the filter stack and xcfs
 
 
 def _detector_rows(devices):
@@ -557,15 +557,15 @@ def envelope_detector(library):
             found = list(dict.fromkeys(t["net"] for t in row["terminals"] if t["dir"] == direction))
             nets[direction] = sorted(found, key=lambda net: net != "venv")
         cursor += row.get("gap_below", 0.0)
-        zone_below = len(nets["down"]) * TRACK_PITCH + 0.8 if nets["down"] else 0.0
+        zone_below = len(nets["down"]) * TRACK_PITCH + 0.6 if nets["down"] else 0.0
         shift = cursor + zone_below - y0
         place(cell, row["cell"], 0, shift)
         row["shift"] = shift
         for i, net in enumerate(nets["down"]):
-            zones[(index, "down", net)] = shift + y0 - 0.8 - i * TRACK_PITCH
+            zones[(index, "down", net)] = shift + y0 - 0.75 - i * TRACK_PITCH
         for i, net in enumerate(nets["up"]):
-            zones[(index, "up", net)] = shift + y1 + 0.8 + i * TRACK_PITCH
-        cursor = shift + y1 + (len(nets["up"]) * TRACK_PITCH + 0.8 if nets["up"] else 0.0) + 0.6
+            zones[(index, "up", net)] = shift + y1 + 0.75 + i * TRACK_PITCH
+        cursor = shift + y1 + (len(nets["up"]) * TRACK_PITCH + 0.6 if nets["up"] else 0.0) + 0.6
     top = cursor
     right = max(r["cell"].bounding_box()[1][0] for r in rows)
 
@@ -592,8 +592,8 @@ def envelope_detector(library):
         tracks.setdefault(key[2], []).append((key, y))
     trunks = {}
     channel = rows[0]["channel"]
-    for k, net in enumerate(outputs):
-        trunks[net] = (channel + 0.5 + k * 0.9, 0.0, max(y for _, y in tracks[net]) + 0.3)
+    for net, offset in zip(outputs, (3.0, 0.5, 1.4)):
+        trunks[net] = (channel + offset, 0.0, max(y for _, y in tracks[net]) + 0.3)
     strap = right + 1.0
     for net in power:
         trunks[net] = (strap + POWER_WIDTH / 2, 0.0, top)
@@ -605,11 +605,11 @@ def envelope_detector(library):
         high = max(y for _, y in tracks[net]) + 0.3
         x = right - 0.5
         while True:
-            taken = any(abs(tx - x) < 0.85 and ty0 < high + 0.6 and low - 0.6 < ty1 for tx, ty0, ty1 in trunks.values())
+            taken = any(abs(tx - x) < 0.75 and ty0 < high + 0.6 and low - 0.6 < ty1 for tx, ty0, ty1 in trunks.values())
             blocked = any(abs(ox - x) < 0.85 and oy0 < high and low < oy1 for ox, oy0, oy1 in obstacles)
             if not taken and not blocked:
                 break
-            x -= 0.9
+            x -= 0.8
         trunks[net] = (x, low, high)
 
     for net, items in tracks.items():
