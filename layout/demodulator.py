@@ -168,9 +168,10 @@ def _detector_devices():
     mim = "sky130_fd_pr__cap_mim_m3_1"
     plain = {"nf": 1, "guard": 0, "botc": 0}
     specs = {
-        "pair": (nfet, {"w": 3, "l": 1, **plain}),
+        "pair": (nfet, {"w": 3, "l": 1, "nf": 1, "guard": 0, "topc": 0}),
         "ref": (nfet, {"w": 4, "l": 8, **plain}),
         "chain": (nfet, {"w": 1, "l": 20, **plain}),
+        "column": (nfet, {"w": 1, "l": 20, "nf": 1, "guard": 0}),
         "replica": (nfet, {"w": 1, "l": 1, **plain}),
         "hold": (nfet, {"w": 0.42, "l": 4, **plain}),
         "kick": (nfet, {"w": 0.42, "l": 1, **plain}),
@@ -228,14 +229,14 @@ def _tap_cell(kind, height):
     return cell
 
 
-def _tap_strip(cell, kind, x0, x1):
+def _tap_strip(cell, kind, x0, x1, y=0.0):
     """A horizontal tap under a row, on li only so that the row's met1 stubs can cross it."""
-    rect(cell, "tap", x0, -1.01, x1, -0.6)
-    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, -1.135, x1 + 0.125, -0.475)
+    rect(cell, "tap", x0, y - 1.01, x1, y - 0.6)
+    rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y - 1.135, x1 + 0.125, y - 0.475)
     if kind == "n":
-        rect(cell, "nwell", x0 - 0.18, -1.19, x1 + 0.18, -0.42)
-    cuts(cell, "licon", 0.17, 0.18, x0 + 0.12, -0.89, x1 - 0.12, -0.72)
-    rect(cell, "li", x0 + 0.04, -0.89, x1 - 0.04, -0.72)
+        rect(cell, "nwell", x0 - 0.18, y - 1.19, x1 + 0.18, y - 0.42)
+    cuts(cell, "licon", 0.17, 0.18, x0 + 0.12, y - 0.89, x1 - 0.12, y - 0.72)
+    rect(cell, "li", x0 + 0.04, y - 0.89, x1 - 0.04, y - 0.72)
 
 
 def _terminal(net, x, y, direction, layer="met1", top=None):
@@ -243,18 +244,35 @@ def _terminal(net, x, y, direction, layer="met1", top=None):
 
 
 def _mos(row, device, x, y, strip_nets, gate):
-    """Places a generated MOS device and lists its strips (stubs down) and gate pads (stubs up)."""
+    """Places a generated MOS device and lists its strips and gate pads.
+
+    Gate pads above the diffusion take stubs up and the strips stubs down; a device with its
+    gate pads below is the other way round.
+    """
     place(row["cell"], device, x, y)
-    diff_top = _largest(device, "diff")[1][1]
+    (_, diff_bottom), (_, diff_top) = _largest(device, "diff")
     pads, strips = [], []
     for (x0, y0), (x1, y1) in shapes(device, "met1"):
-        (pads if y0 > diff_top else strips).append((x0 + x, y0 + y, x1 + x, y1 + y))
+        box = (x0 + x, y0 + y, x1 + x, y1 + y)
+        if y0 > diff_top:
+            pads.append(("up", box))
+        elif y1 < diff_bottom:
+            pads.append(("down", box))
+        else:
+            strips.append(box)
     strips.sort()
     assert len(strips) == len(strip_nets), (len(strips), strip_nets)
+    flipped = any(direction == "down" for direction, _ in pads)
     for (x0, y0, x1, y1), net in zip(strips, strip_nets):
-        row["terminals"].append(_terminal(net, (x0 + x1) / 2, y0, "down", top=y1))
-    for x0, y0, x1, y1 in pads:
-        row["terminals"].append(_terminal(gate, (x0 + x1) / 2, y1, "up"))
+        if flipped:
+            row["terminals"].append(_terminal(net, (x0 + x1) / 2, y1, "up"))
+        else:
+            row["terminals"].append(_terminal(net, (x0 + x1) / 2, y0, "down", top=y1))
+    for direction, (x0, y0, x1, y1) in pads:
+        if direction == "up":
+            row["terminals"].append(_terminal(gate, (x0 + x1) / 2, y1, "up"))
+        else:
+            row["terminals"].append(_terminal(gate, (x0 + x1) / 2, y0, "down", top=y1))
 
 
 def _mim(row, device, x, y, top_net, bottom_net, side, bottom_at="right", top_stub=True):
@@ -431,6 +449,78 @@ def _filter_stack(row, ox, oy):
     row["terminals"].append(_terminal("vbf", ox - 30, oy + 37.1, "up", "met3"))
 
 
+COLUMN_PITCH = 1.55  # gate contacts of stacked units coincide
+
+
+def _series_column(row, device, cx, base, nets, gate, exits):
+    """Series devices stacked downwards, gate contacts shared, joined in a serpentine on met1.
+
+    nets runs from the top device's first strip to the bottom device's last; exits maps a
+    node index to the x offset of its stub going up (10.6 next to the strips, further out
+    to pass the jogs above).
+    """
+    cell = row["cell"]
+    count = len(nets) - 1
+    centre = [base + (count - 1 - k) * COLUMN_PITCH for k in range(count)]
+    for y in centre:
+        place(cell, device, cx, y)
+    rect(cell, "nsdm", cx - 10.415, centre[-1] - 0.625, cx + 10.415, centre[0] + 0.625)
+    strip, jog = 10.145, 10.6
+
+    def side(k, node):
+        # device k has node k on its left when k is even
+        return -1 if (k % 2 == 0) == (node == k) else 1
+
+    def spur(k, sign, to):
+        y = centre[k]
+        rect(cell, "met1", cx + sign * strip, y - 0.115, cx + sign * to, y + 0.115)
+
+    for node in range(1, count):
+        sign = side(node - 1, node)
+        spur(node - 1, sign, jog + 0.115)
+        spur(node, sign, jog + 0.115)
+        rect(cell, "met1", cx + sign * jog - 0.115, centre[node], cx + sign * jog + 0.115, centre[node - 1])
+    for node, offset in exits.items():
+        k = min(node, count - 1)
+        sign = side(k, node)
+        if 0 < node < count:
+            y = (centre[node - 1] + centre[node]) / 2
+            rect(cell, "met1", cx + sign * jog, y - 0.115, cx + sign * (offset + 0.115), y + 0.115)
+        else:
+            y = centre[k]
+            spur(k, sign, offset + 0.115)
+        row["terminals"].append(_terminal(nets[node], cx + sign * offset, y, "up"))
+    if nets[0] == gate:
+        sign = side(0, 0)
+        y = centre[0]
+        spur(0, sign, jog + 0.115)
+        rect(cell, "met1", cx + sign * jog - 0.115, y, cx + sign * jog + 0.115, y + 0.89)
+        rect(cell, "met1", cx + sign * jog, y + 0.66, cx, y + 0.89)
+    row["terminals"].append(_terminal(gate, cx, centre[0] + 0.89, "up"))
+    return centre[0] + 0.96
+
+
+def _column_segment(row, devices, x, y):
+    """The self-cascode stack and the timer's pair as two columns between substrate taps.
+
+    Every stub goes up, so the segment can sit on top of a MIM.
+    """
+    cell = row["cell"]
+    device = devices["column"]
+    chain = ["g", "t1", "t2", "x", "b1", "b2", "b3", "b4", "b5", "vss"]
+    first = x + 0.91 + 0.5 + 11.5
+    second = first + 11.5 + 0.6 + 12.2
+    height = _series_column(row, device, first, y + 0.7, chain, "g", {3: 11.3, 9: 12.0}) - y
+    _series_column(row, device, second, y + 0.7, ["fs", "fsm", "vss"], "sr", {0: 10.6, 2: 11.3})
+    tap = _tap_cell("p", height)
+    end = second + 11.5 + 0.5
+    for tx in (x + 0.455, end + 0.455):
+        place(cell, tap, tx, y)
+        row["terminals"].append(_terminal("vss", tx, y + height - 0.06, "up"))
+    _tap_strip(cell, "p", x + 0.25, end + 0.66, y)
+    return end + 0.91
+
+
 CHANNEL = 5.0  # output trunks between the filter stack and xcfs
 
 
@@ -445,24 +535,18 @@ def _detector_rows(devices):
     row["channel"] = ox + 35.2 + 1.5
     timer = devices["timer"]
     (bx0, by0), (bx1, by1) = timer.bounding_box()
-    _mim(row, timer, row["channel"] + CHANNEL - bx0, -by0, "vdd", "fs", "up", bottom_at="left")
+    x = row["channel"] + CHANNEL - bx0
+    _mim(row, timer, x, -by0, "vdd", "fs", "up", bottom_at="left")
+    _column_segment(row, devices, x + bx0, by1 - by0 + 3.0)
     rows.append(row)
 
-    # CHAIN, LOWER HALF
-    row = _new_row("chain_lower")
-    units = [("chain", ["b2", "b3"], "g"), ("chain", ["b3", "b4"], "g"), ("chain", ["b4", "b5"], "g"),
-             ("chain", ["b5", "vss"], "g"), 0.4,
-             ("chain", ["fs", "fsm"], "sr"), ("chain", ["fsm", "vss"], "sr")]
-    _mos_segment(row, devices, 0.0, units, 1.0)
-    rows.append(row)
-
-    # CHAIN, UPPER HALF AND START-UP
-    row = _new_row("chain_upper")
-    units = [("chain", ["g", "t1"], "g"), ("chain", ["t1", "t2"], "g"), ("chain", ["t2", "x"], "g"),
-             ("chain", ["x", "b1"], "g"), ("chain", ["b1", "b2"], "g"), 0.4,
-             ("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
+    # REPLICA, FILTER DEVICE AND START-UP
+    row = _new_row("deep")
+    x = _deep_segment(row, devices, 0.0)
+    units = [("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
              ("hold", ["st", "vss"], "a"), ("kick", ["pb", "vss"], "st")]
-    _mos_segment(row, devices, 0.0, units, 1.0)
+    _mos_segment(row, devices, x + 3.0, units, 1.0)
+    row["gap_below"] = 2.0
     rows.append(row)
 
     # REFERENCE RATIO DEVICES
@@ -484,18 +568,6 @@ def _detector_rows(devices):
     _mos_segment(row, devices, 0.0, units, 2.0, tap_kind="n", tap_net="vdd", gap=0.3)
     rows.append(row)
 
-    # PAIR, DEGENERATION AND DEEP N-WELL
-    row = _new_row("pair")
-    dummy = ("pair", ["vss", "vss"], "vss")
-    one, two = ("pair", ["s1", "venv"], "g1"), ("pair", ["s2", "venv"], "g2")
-    three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
-    units = [dummy, one, two, two, one, two, one, one, two, dummy, 0.6,
-             dummy, three, four, four, three, four, three, three, four, dummy]
-    x = _mos_segment(row, devices, 0.0, units, 3.0, gap=0.5)
-    _deep_segment(row, devices, x + 3.0)
-    row["gap_below"] = 2.0
-    rows.append(row)
-
     # INPUT COUPLING
     row = _new_row("coupling")
     x = 0.0
@@ -514,6 +586,14 @@ def _detector_rows(devices):
             _resistor(row, device, x - bx0, -by0, nets)
         x += bx1 - bx0 + 2.0
     row["pins"] = pins
+
+    # PAIR AND DEGENERATION
+    dummy = ("pair", ["vss", "vss"], "vss")
+    one, two = ("pair", ["s1", "venv"], "g1"), ("pair", ["s2", "venv"], "g2")
+    three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
+    units = [dummy, one, two, two, one, two, one, one, two, dummy, 0.6,
+             dummy, three, four, four, three, four, three, three, four, dummy]
+    _mos_segment(row, devices, x + 1.0, units, 3.0, gap=0.5)
     rows.append(row)
     return rows
 
