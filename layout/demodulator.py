@@ -314,16 +314,16 @@ def _new_row(name):
     return {"cell": gdstk.Cell(f"{DETECTOR}_row_{name}"), "terminals": [], "pins": {}, "extents": []}
 
 
-def _mos_segment(row, devices, x, units, height, tap_kind="p", tap_net="vss", gap=0.4):
-    """Devices left to right from x, bottoms aligned at 0, with a tap strip at each end and under them.
+def _mos_segment(row, devices, x, units, height, tap_kind="p", tap_net="vss", gap=0.4, y=0.0):
+    """Devices left to right from x, bottoms aligned at y, with a tap strip at each end and under them.
 
     units holds (device, strip nets, gate net) or a float for extra space. Returns the right end.
     """
     cell = row["cell"]
     tap = _tap_cell(tap_kind, height)
     start = x
-    place(cell, tap, x + 0.455, 0)
-    row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
+    place(cell, tap, x + 0.455, y)
+    row["terminals"].append(_terminal(tap_net, x + 0.455, y + 0.06, "down", top=y + height - 0.06))
     x += 0.91 + 0.5
     for unit in units:
         if isinstance(unit, float):
@@ -331,16 +331,16 @@ def _mos_segment(row, devices, x, units, height, tap_kind="p", tap_net="vss", ga
             continue
         device, strip_nets, gate = devices[unit[0]], unit[1], unit[2]
         (bx0, by0), (bx1, by1) = device.bounding_box()
-        _mos(row, device, x - bx0, -by0, strip_nets, gate)
+        _mos(row, device, x - bx0, y - by0, strip_nets, gate)
         x += bx1 - bx0 + gap
     x += 0.5 - gap
-    place(cell, tap, x + 0.455, 0)
-    row["terminals"].append(_terminal(tap_net, x + 0.455, 0.06, "down", top=height - 0.06))
-    _tap_strip(cell, tap_kind, start + 0.25, x + 0.66)
+    place(cell, tap, x + 0.455, y)
+    row["terminals"].append(_terminal(tap_net, x + 0.455, y + 0.06, "down", top=y + height - 0.06))
+    _tap_strip(cell, tap_kind, start + 0.25, x + 0.66, y)
     if tap_kind == "n":
         top = max(devices[u[0]].bounding_box()[1][1] - devices[u[0]].bounding_box()[0][1]
                   for u in units if not isinstance(u, float))
-        rect(cell, "nwell", start, -1.19, x + 0.91, top)
+        rect(cell, "nwell", start, y - 1.19, x + 0.91, y + top)
     return x + 0.91
 
 
@@ -521,9 +521,6 @@ def _column_segment(row, devices, x, y):
     return end + 0.91
 
 
-CHANNEL = 5.0  # output trunks between the filter stack and xcfs
-
-
 def _detector_rows(devices):
     rows = []
 
@@ -532,10 +529,9 @@ def _detector_rows(devices):
     ox, oy = 36.5, 35.5
     _filter_stack(row, ox, oy)
     _accumulation(row, devices["accumulation"], ox - 0.7, oy)
-    row["channel"] = ox + 35.2 + 1.5
     timer = devices["timer"]
     (bx0, by0), (bx1, by1) = timer.bounding_box()
-    x = row["channel"] + CHANNEL - bx0
+    x = ox + 37.2 - bx0
     _mim(row, timer, x, -by0, "vdd", "fs", "up", bottom_at="left")
     _column_segment(row, devices, x + bx0, by1 - by0 + 3.0)
     rows.append(row)
@@ -593,7 +589,8 @@ def _detector_rows(devices):
     three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
     units = [dummy, one, two, two, one, two, one, one, two, dummy, 0.6,
              dummy, three, four, four, three, four, three, three, four, dummy]
-    _mos_segment(row, devices, x + 1.0, units, 3.0, gap=0.5)
+    (bx0, by0), (bx1, by1) = devices["pair"].bounding_box()
+    _mos_segment(row, devices, x + 1.0, units, 3.0, gap=0.5, y=row["cell"].bounding_box()[1][1] - (by1 - by0))
     rows.append(row)
     return rows
 
@@ -671,9 +668,6 @@ def envelope_detector(library):
     for key, y in zones.items():
         tracks.setdefault(key[2], []).append((key, y))
     trunks = {}
-    channel = rows[0]["channel"]
-    for net, offset in zip(outputs, (3.0, 0.5, 1.4)):
-        trunks[net] = (channel + offset, 0.0, max(y for _, y in tracks[net]) + 0.3)
     strap = right + 1.0
     for net in power:
         trunks[net] = (strap + POWER_WIDTH / 2, 0.0, top)
@@ -706,16 +700,27 @@ def envelope_detector(library):
         rect(cell, "met3", tx - width / 2, low, tx + width / 2, high)
         if net in power:
             pin(cell, "met3", tx - width / 2, 0, tx + width / 2, top, net)
-        elif net in outputs:
-            pin(cell, "met3", tx - width / 2, 0, tx + width / 2, 2.0, net)
 
-    # RF PINS
+    # OUTPUT PINS ON THE EAST SIDE
+    edge = strap - 1.0
+    for net in outputs:
+        key, y = max(tracks[net], key=lambda item: item[1])
+        pin(cell, "met2", spans[key][1], y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2, net)
+
+    # RF PINS ON THE WEST SIDE
+    left = min(r["cell"].bounding_box()[0][0] for r in rows)
     coupling = rows[-1]
-    for net, (tx0, ty0, tx1, ty1) in coupling["pins"].items():
-        cx = (tx0 + tx1) / 2
-        y = ty1 + coupling["shift"]
-        rect(cell, "met4", cx - 1.5, y - 1.0, cx + 1.5, top)
-        pin(cell, "met4", cx - 1.5, top - 2.0, cx + 1.5, top, net)
+    shift = coupling["shift"]
+    tx0, ty0, tx1, ty1 = coupling["pins"]["rfp"]
+    middle = (ty0 + ty1) / 2 + shift
+    rect(cell, "met4", left, middle - 1.5, tx0 + 1.0, middle + 1.5)
+    pin(cell, "met4", left, middle - 1.5, left + 2.0, middle + 1.5, "rfp")
+    tx0, ty0, tx1, ty1 = coupling["pins"]["rfn"]
+    middle = (tx0 + tx1) / 2
+    y = ty1 + shift + 1.5
+    rect(cell, "met4", middle - 1.5, ty1 + shift - 1.0, middle + 1.5, y + 0.75)
+    rect(cell, "met4", left, y - 0.75, middle + 1.5, y + 0.75)
+    pin(cell, "met4", left, y - 0.75, left + 2.0, y + 0.75, "rfn")
     return cell
 
 BLOCKS = [averaging_filter, envelope_detector]
