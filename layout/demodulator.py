@@ -170,7 +170,7 @@ def _detector_devices():
     specs = {
         "pair": (nfet, {"w": 3, "l": 1, "nf": 1, "guard": 0, "topc": 0}),
         "ref": (nfet, {"w": 4, "l": 8, **plain}),
-        "chain": (nfet, {"w": 1, "l": 20, **plain}),
+        "long": (nfet, {"w": 1, "l": 20, **plain}),
         "column": (nfet, {"w": 1, "l": 20, "nf": 1, "guard": 0}),
         "replica": (nfet, {"w": 1, "l": 1, **plain}),
         "hold": (nfet, {"w": 0.42, "l": 4, **plain}),
@@ -180,7 +180,8 @@ def _detector_devices():
         "mirror": (pfet, {"w": 2, "l": 16, **plain}),
         "tail": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 6, "l": 2, **plain}),
         "leak": (pfet, {"w": 2, "l": 0.5, **plain}),
-        "accumulation": ("sky130_fd_pr__pfet_g5v0d10v5", {"w": 22.22, "l": 20, "nf": 1, "guard": 1, "botc": 0}),
+        "accumulation": ("sky130_fd_pr__pfet_g5v0d10v5",
+                         {"w": 22.22, "l": 20, "nf": 1, "guard": 1, "botc": 0}),  # 9 units of xcfm
         "bias": ("sky130_fd_pr__res_high_po_0p35", {"w": 0.35, "l": 12.835, "nx": 8, "snake": 1, "guard": 0}),
         "input": (mim, {"w": 16, "l": 16}),
         "small": (mim, {"w": 5, "l": 5}),
@@ -191,15 +192,6 @@ def _detector_devices():
         stale.unlink()
     cells = generate({f"{DETECTOR}_{name}": spec for name, spec in specs.items()})
     return {name: cells[f"{DETECTOR}_{name}"] for name in specs}
-
-
-def _box(cell, layer):
-    boxes = shapes(cell, layer)
-    x0 = min(b[0][0] for b in boxes)
-    y0 = min(b[0][1] for b in boxes)
-    x1 = max(b[1][0] for b in boxes)
-    y1 = max(b[1][1] for b in boxes)
-    return x0, y0, x1, y1
 
 
 def _largest(cell, layer):
@@ -356,7 +348,7 @@ def _deep_segment(row, devices, x):
     left = x - 0.2
     x += 0.91 + 0.5
     strips = ["vb" if i % 2 == 0 else "yn" for i in range(25)]
-    for name, nets, gate in (("diode", strips, "yn"), ("chain", ["vbf", "vb"], "yn"),
+    for name, nets, gate in (("diode", strips, "yn"), ("long", ["vbf", "vb"], "yn"),
                              ("short", ["vbf", "vb"], "fs")):
         device = devices[name]
         (bx0, by0), (bx1, by1) = device.bounding_box()
@@ -384,13 +376,14 @@ def _deep_segment(row, devices, x):
 def _accumulation(row, device, cx, cy):
     """xcfm as 3 x 3 units in abutted guard rings, under the filter stack.
 
-    One long device would leave its middle more than 15 um from an n-tap (LU.3). Each column's
-    gate pads are joined by a met1 line down its middle; the strips reach their ring through mcon.
+    One long device would leave its middle more than 15 um from an n-tap (LU.3). The gate pads
+    of a column are joined by a met1 line down its middle, and the strips reach their rings
+    through mcon.
     """
     cell = row["cell"]
-    (dx0, dy0), (dx1, dy1) = _largest(device, "diff")
-    pad = [b for b in shapes(device, "met1") if b[0][1] > dy1][0]
-    strips = [b for b in shapes(device, "met1") if b[0][1] < dy1]
+    diff_top = _largest(device, "diff")[1][1]
+    pad = [b for b in shapes(device, "met1") if b[0][1] > diff_top][0]
+    strips = [b for b in shapes(device, "met1") if b[0][1] < diff_top]
     ring_x = max(b[1][0] for b in shapes(device, "tap")) - 0.145
     ring_y = max(b[1][1] for b in shapes(device, "tap")) - 0.145
     for i in (-1, 0, 1):
@@ -407,7 +400,7 @@ def _accumulation(row, device, cx, cy):
         rect(cell, "met1", middle - 0.115, cy - 2 * ring_y + py0, middle + 0.115, cy + 2 * ring_y + py1)
         row["terminals"].append(_terminal("vbf", middle, cy + 2 * ring_y + py1, "up"))
 
-    # vss: the bottom ring and a line up the left ring
+    # vss along the bottom ring and up the left ring
     bottom = cy - 3 * ring_y
     left = cx - 3 * ring_x
     cuts(cell, "mcon", 0.17, 0.2, left + 0.2, bottom - 0.085, cx + 3 * ring_x - 0.2, bottom + 0.085)
@@ -435,7 +428,7 @@ def _filter_stack(row, ox, oy):
         x = ox - 28 + 8 * k
         cuts(cell, "via4", 0.8, 0.81, x - 1.2, oy - 34.4, x + 1.2, oy + 34.4)
 
-    # vss: metal 5 down to a metal 3 tab of the bottom plate
+    # vss from metal 5 down to a tab of the bottom plate
     rect(cell, "met3", ox + 20, oy + half, ox + 24, oy + 39.0)
     rect(cell, "met4", ox + 20.2, oy + 36.5, ox + 23.8, oy + 38.8)
     cuts(cell, "via3", 0.2, 0.21, ox + 20.4, oy + 36.7, ox + 23.6, oy + 38.6)
@@ -443,7 +436,7 @@ def _filter_stack(row, ox, oy):
     rect(cell, "met5", ox + 20, oy + half - 0.5, ox + 24, oy + 38.8)
     row["terminals"].append(_terminal("vss", ox + 22, oy + 38.8, "up", "met3"))
 
-    # vbf: metal 4 tab to a metal 3 landing
+    # vbf tab with a landing on metal 3
     rect(cell, "met4", ox - 30.3, oy + half, ox - 29.7, oy + 37.4)
     via(cell, ox - 30.1, oy + 37.0, ox - 29.9, oy + 37.2, "met3", "met4")
     row["terminals"].append(_terminal("vbf", ox - 30, oy + 37.1, "up", "met3"))
@@ -524,7 +517,7 @@ def _column_segment(row, devices, x, y):
 def _detector_rows(devices):
     rows = []
 
-    # FILTER CAPACITORS
+    # filter capacitors
     row = _new_row("capacitors")
     ox, oy = 36.5, 35.5
     _filter_stack(row, ox, oy)
@@ -536,7 +529,7 @@ def _detector_rows(devices):
     _column_segment(row, devices, x + bx0, by1 - by0 + 3.0)
     rows.append(row)
 
-    # REPLICA, FILTER DEVICE AND START-UP
+    # replica, filter device and start-up
     row = _new_row("deep")
     x = _deep_segment(row, devices, 0.0)
     units = [("replica", ["vb", "sr"], "vb"), ("replica", ["sr", "vss"], "sr"),
@@ -545,7 +538,7 @@ def _detector_rows(devices):
     row["gap_below"] = 2.0
     rows.append(row)
 
-    # REFERENCE RATIO DEVICES
+    # reference ratio devices
     row = _new_row("reference")
     unit_b = ("ref", ["x", "pb"], "a")
     units = [("ref", ["vss", "vss"], "vss")] + [unit_b] * 4 + [("ref", ["vss", "a"], "a")] \
@@ -553,7 +546,7 @@ def _detector_rows(devices):
     _mos_segment(row, devices, 0.0, units, 4.0)
     rows.append(row)
 
-    # MIRROR AND TAIL
+    # mirror and tail
     row = _new_row("mirror")
     dummy = ("mirror", ["vdd", "vdd"], "vdd")
     units = [dummy, ("mirror", ["vdd", "ibias"], "pb"), ("mirror", ["vdd", "g"], "pb"),
@@ -564,7 +557,7 @@ def _detector_rows(devices):
     _mos_segment(row, devices, 0.0, units, 2.0, tap_kind="n", tap_net="vdd", gap=0.3)
     rows.append(row)
 
-    # INPUT COUPLING
+    # input coupling
     row = _new_row("coupling")
     x = 0.0
     pins = {}
@@ -575,7 +568,8 @@ def _detector_rows(devices):
         device = devices["input"] if pad else devices["small"] if kind == "mim" else devices["bias"]
         (bx0, by0), (bx1, by1) = device.bounding_box()
         if kind == "mim":
-            plate = _mim(row, device, x - bx0, -by0, nets[0], nets[1], "down", bottom_at=nets[2], top_stub=not pad)
+            plate = _mim(row, device, x - bx0, -by0, nets[0], nets[1], "down",
+                         bottom_at=nets[2], top_stub=not pad)
             if pad:
                 pins[nets[0]] = plate
         else:
@@ -583,26 +577,29 @@ def _detector_rows(devices):
         x += bx1 - bx0 + 2.0
     row["pins"] = pins
 
-    # PAIR AND DEGENERATION
+    # pair and degeneration
     dummy = ("pair", ["vss", "vss"], "vss")
     one, two = ("pair", ["s1", "venv"], "g1"), ("pair", ["s2", "venv"], "g2")
     three, four = ("pair", ["vss", "s1"], "s1"), ("pair", ["vss", "s2"], "s2")
     units = [dummy, one, two, two, one, two, one, one, two, dummy, 0.6,
              dummy, three, four, four, three, four, three, three, four, dummy]
     (bx0, by0), (bx1, by1) = devices["pair"].bounding_box()
-    _mos_segment(row, devices, x + 1.0, units, 3.0, gap=0.5, y=row["cell"].bounding_box()[1][1] - (by1 - by0))
+    top = row["cell"].bounding_box()[1][1]
+    _mos_segment(row, devices, x + 1.0, units, 3.0, gap=0.5, y=top - (by1 - by0))
     rows.append(row)
     return rows
 
 
 def envelope_detector(library):
+    """Rows of devices whose terminals run on met1 (met3 from MIM plates) to one met2 track per
+    net beside the row. A net on several tracks is joined by a vertical met3 trunk."""
     devices = _detector_devices()
     rows = _detector_rows(devices)
     cell = gdstk.Cell(DETECTOR)
     outputs = ["venv", "vavg", "ibias"]
     power = ["vss", "vdd"]
 
-    # BRIDGES BETWEEN NEIGHBOURING STRIPS
+    # bridges between neighbouring strips
     rows_of = {}
     for index, row in enumerate(rows):
         for terminal in row["terminals"]:
@@ -622,7 +619,7 @@ def envelope_detector(library):
             bridged += [left, right]
         row["terminals"] = [t for t in row["terminals"] if not any(t is b for b in bridged)]
 
-    # ROW STACK
+    # row stack
     cursor = 0.0
     zones = {}
     for index, row in enumerate(rows):
@@ -646,7 +643,7 @@ def envelope_detector(library):
     top = cursor
     right = max(r["cell"].bounding_box()[1][0] for r in rows)
 
-    # STUBS
+    # stubs
     spans = {}
     obstacles = []
     for index, row in enumerate(rows):
@@ -663,7 +660,7 @@ def envelope_detector(library):
             low, high = spans.get((index, t["dir"], t["net"]), (t["x"], t["x"]))
             spans[(index, t["dir"], t["net"])] = (min(low, t["x"]), max(high, t["x"]))
 
-    # TRUNKS
+    # trunks
     tracks = {}
     for key, y in zones.items():
         tracks.setdefault(key[2], []).append((key, y))
@@ -679,7 +676,8 @@ def envelope_detector(library):
         high = max(y for _, y in tracks[net]) + 0.3
         x = right - 0.5
         while True:
-            taken = any(abs(tx - x) < 0.75 and ty0 < high + 0.6 and low - 0.6 < ty1 for tx, ty0, ty1 in trunks.values())
+            taken = any(abs(tx - x) < 0.75 and ty0 < high + 0.6 and low - 0.6 < ty1
+                        for tx, ty0, ty1 in trunks.values())
             blocked = any(abs(ox - x) < 0.85 and oy0 < high and low < oy1 for ox, oy0, oy1 in obstacles)
             if not taken and not blocked:
                 break
@@ -701,13 +699,13 @@ def envelope_detector(library):
         if net in power:
             pin(cell, "met3", tx - width / 2, 0, tx + width / 2, top, net)
 
-    # OUTPUT PINS ON THE EAST SIDE
+    # output pins on the east side
     edge = strap - 1.0
     for net in outputs:
         key, y = max(tracks[net], key=lambda item: item[1])
         pin(cell, "met2", spans[key][1], y - TRACK_WIDTH / 2, edge, y + TRACK_WIDTH / 2, net)
 
-    # RF PINS ON THE WEST SIDE
+    # rfp and rfn on the west side
     left = min(r["cell"].bounding_box()[0][0] for r in rows)
     coupling = rows[-1]
     shift = coupling["shift"]
