@@ -39,8 +39,8 @@ xmrf vbf yn vb vb sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Three capacitors share one 70 x 70 um footprint. The carrier's numerical pump into vbf
 * moves it by charge over C, so 31 pF keeps the benches' reltol converged.
 xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF, metal 3 to 4
-xcf2 vss vbf sky130_fd_pr__cap_mim_m3_2 w=70 l=70 $ 10 pF, metal 4 to 5, stacked on xcf; top plate on vss as metal 4 is xcf's top plate
-xcfm vss vbf vss vss sky130_fd_pr__pfet_g5v0d10v5 w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ 11 pF in accumulation, three fingers under xcf
+xcf2 vss vbf sky130_fd_pr__cap_mim_m3_2 w=70 l=70 $ 10 pF, metal 4 to 5, stacked on xcf, so its top plate is vss (metal 4 is xcf's top plate)
+xcfm vss vbf vss vss sky130_fd_pr__pfet_g5v0d10v5 w=200 l=20 ad=58 as=58 pd=400.58 ps=400.58 $ 11 pF in accumulation, nine units under xcf
 xrbp g1 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, far above 1/(w C_in)
 xrbn g2 vbf vss sky130_fd_pr__res_high_po w=0.35 l=100
 

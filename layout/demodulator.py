@@ -175,7 +175,7 @@ def _detector_devices():
         "replica": (nfet, {"w": 1, "l": 1, **plain}),
         "hold": (nfet, {"w": 0.42, "l": 4, **plain}),
         "kick": (nfet, {"w": 0.42, "l": 1, **plain}),
-        "diode": (nfet, {"w": 10, "l": 1, "nf": 24, "guard": 0, "botc": 0}),
+        "diode": (nfet, {"w": 5, "l": 1, "nf": 48, "guard": 0, "botc": 0}),
         "short": ("sky130_fd_pr__nfet_01v8_lvt", {"w": 4, "l": 0.5, **plain}),
         "mirror": (pfet, {"w": 2, "l": 16, **plain}),
         "tail": ("sky130_fd_pr__pfet_01v8_lvt", {"w": 6, "l": 2, **plain}),
@@ -339,7 +339,7 @@ def _mos_segment(row, devices, x, units, height, tap_kind="p", tap_net="vss", ga
 def _deep_segment(row, devices, x):
     """xmrr, xmrf and xmrs in a p-well on vb inside deep n-well, with an n-well ring on vdd."""
     cell = row["cell"]
-    height = 10.0
+    height = 5.0
     margin, inside, outside = 1.6, 1.5, 0.6
     x += margin + inside + outside
     tap = _tap_cell("p", height)
@@ -347,7 +347,7 @@ def _deep_segment(row, devices, x):
     row["terminals"].append(_terminal("vb", x + 0.455, 0.06, "down", top=height - 0.06))
     left = x - 0.2
     x += 0.91 + 0.5
-    strips = ["vb" if i % 2 == 0 else "yn" for i in range(25)]
+    strips = ["vb" if i % 2 == 0 else "yn" for i in range(49)]
     for name, nets, gate in (("diode", strips, "yn"), ("long", ["vbf", "vb"], "yn"),
                              ("short", ["vbf", "vb"], "fs")):
         device = devices[name]
