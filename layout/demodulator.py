@@ -153,7 +153,209 @@ def averaging_filter(library):
     return cell
 
 
-BLOCKS = [averaging_filter]
+# COMPARATOR PREAMP
+
+def comparator_device(cell, device, x, y):
+    """Places a one-finger device with its diffusion centred on (x, y) and returns its met1 terminals.
+
+    The generator shifts the device off its origin when only one gate contact is drawn.
+    """
+    (x0, y0), (x1, y1) = shapes(device, "diff")[0]
+    dx, dy = x - (x0 + x1) / 2, y - (y0 + y1) / 2
+    place(cell, device, dx, dy)
+    boxes = [(b[0][0] + dx, b[0][1] + dy, b[1][0] + dx, b[1][1] + dy) for b in shapes(device, "met1")]
+    left = min(boxes, key=lambda b: b[0])
+    right = max(boxes, key=lambda b: b[2])
+    gates = [b for b in boxes if b is not left and b is not right]
+    return {
+        "left": left,
+        "right": right,
+        "top": next((b for b in gates if b[1] > y), None),
+        "bottom": next((b for b in gates if b[3] < y), None),
+    }
+
+
+def comparator_tap(cell, x0, y0, x1, y1, implant):
+    """A tap stripe contacted up to met1; n-well is the caller's."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(cell, "licon", 0.17, 0.17, x0 + 0.12, y0, x1 - 0.12, y1)
+    rect(cell, "li", x0, y0, x1, y1)
+    cuts(cell, "mcon", 0.17, 0.19, x0 + 0.1, y0, x1 - 0.1, y1)
+    rect(cell, "met1", x0, y0, x1, y1)
+
+
+def comparator_straps(cell, width, height):
+    """vss along the bottom and vdd along the top, at the same heights in both comparator cells."""
+    comparator_tap(cell, 0.3, 0.25, width - 0.3, 0.75, "psdm")
+    pin(cell, "met1", 0, 0, width, 1.0, "vss")
+    comparator_tap(cell, 0.3, height - 0.75, width - 0.3, height - 0.25, "nsdm")
+    pin(cell, "met1", 0, height - 1.0, width, height, "vdd")
+
+
+def comparator_center(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
+def comparator_strip_via(cell, box, margin=0.2):
+    """A column of via1 cuts down the middle of a source or drain strip."""
+    x, _ = comparator_center(box)
+    via(cell, x, box[1] + margin, x, box[3] - margin, "met1", "met2")
+
+
+COMPARATOR_HEIGHT = 17.0
+
+
+def comparator_preamp(library):
+    cell = gdstk.Cell("comparator_preamp")
+    width, height = 57.0, COMPARATOR_HEIGHT
+    middle = width / 2
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    devices = generate({
+        "comparator_preamp_tail": (nfet, {"w": 6, "l": 10, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
+        "comparator_preamp_mirror": (nfet, {"w": 6.2, "l": 10, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
+        "comparator_preamp_input": (nfet, {"w": 1, "l": 8, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
+        "comparator_preamp_cascode": (nfet, {"w": 1, "l": 1, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
+        "comparator_preamp_reset": (pfet, {"w": 0.42, "l": 0.15, "nf": 1, "guard": 0, "topc": 0, "botc": 1}),
+    })
+    comparator_straps(cell, width, height)
+
+    # vss rails under and over the input pair, tied to the bottom strap at the right edge
+    for bottom in (8.2, 11.4):
+        rect(cell, "met1", 0.4, bottom, width - 0.4, bottom + 0.6)
+        comparator_tap(cell, 0.6, bottom + 0.05, width - 0.6, bottom + 0.55, "psdm")
+    rect(cell, "met1", width - 0.9, 0, width - 0.4, 12.0)
+
+    # TAIL MIRROR
+    # XMt is four fingers of w=6 around XMb, all with the source on the left.
+    pitch = 10.92
+    first = middle - 2 * pitch
+    tail = []
+    for index in range(5):
+        x = first + index * pitch
+        if index == 2:
+            mirror = comparator_device(cell, devices["comparator_preamp_mirror"], x, 4.3)
+        else:
+            tail.append(comparator_device(cell, devices["comparator_preamp_tail"], x, 4.4))
+    row = tail[:2] + [mirror] + tail[2:]
+    rect(cell, "nsdm", first - 5.415, 1.07, first + 4 * pitch + 5.415, 7.53)
+    for device in row:
+        strip = device["left"]
+        rect(cell, "met1", strip[0], 0.5, strip[2], strip[3])
+    gate = mirror["top"]
+    rect(cell, "met1", 0, gate[1], row[-1]["top"][2], gate[3])
+    pin(cell, "met1", 0, gate[1], 1.0, gate[3], "ibias")
+    strip = mirror["right"]
+    rect(cell, "met1", gate[2] - 0.3, strip[3] - 0.3, strip[2], gate[3])
+    drains = []
+    for device in tail:
+        strip = device["right"]
+        comparator_strip_via(cell, strip)
+        x, y = comparator_center(strip)
+        wire(cell, "met2", [(x, y), (x, 8.5)], 0.32)
+        drains.append(x)
+
+    # INPUT PAIR
+    # ABBA in w=1 fingers between dummies, mirrored about the middle: each finger's source faces the centre pair.
+    pitch = 8.92
+    first = middle - 2.5 * pitch
+    pair = [comparator_device(cell, devices["comparator_preamp_input"], first + index * pitch, 9.6)
+            for index in range(6)]
+    dummy_left, a1, b1, b2, a2, dummy_right = pair
+    sources = [a1["right"], b1["left"], b2["right"], a2["left"]]
+    for strip in sources:
+        comparator_strip_via(cell, strip)
+        x, y = comparator_center(strip)
+        wire(cell, "met2", [(x, y), (x, 8.5)], 0.32)
+        drains.append(x)
+    rect(cell, "met2", min(drains) - 0.16, 8.3, max(drains) + 0.16, 8.7)
+    rect(cell, "nsdm", first - 4.415, 8.97, first + 5 * pitch + 4.415, 10.23)
+
+    # dummies on vss
+    for dummy, outer in ((dummy_left, "left"), (dummy_right, "right")):
+        for side in ("left", "right"):
+            strip = dummy[side]
+            rect(cell, "met1", strip[0], 8.5, strip[2], strip[3])
+        strip, gate = dummy[outer], dummy["top"]
+        if outer == "left":
+            rect(cell, "met1", strip[0], strip[3] - 0.2, gate[0] + 0.3, gate[3])
+        else:
+            rect(cell, "met1", gate[2] - 0.3, strip[3] - 0.2, strip[2], gate[3])
+
+    # inn joins the centre fingers and leaves on met3
+    gate = b1["top"]
+    rect(cell, "met1", gate[0], gate[1], b2["top"][2], gate[3])
+    x, y = comparator_center(gate)
+    via(cell, x, y, x, y, "met1", "met3")
+    wire(cell, "met3", [(x, y), (0.2, y)], 0.4)
+    pin(cell, "met3", 0, y - 0.2, 1.0, y + 0.2, "inn")
+
+    # inp joins the outer fingers over the inn bar
+    for device in (a1, a2):
+        x, _ = comparator_center(device["top"])
+        rect(cell, "met1", x - 0.5, device["top"][1], x + 0.5, 11.05)
+    rect(cell, "met1", 0, 10.75, comparator_center(a2["top"])[0] + 0.5, 11.05)
+    pin(cell, "met1", 0, 10.75, 1.0, 11.05, "inp")
+
+    # CASCODES AND RESETS
+    cascode_left = comparator_device(cell, devices["comparator_preamp_cascode"], middle - 1.6, 13.5)
+    cascode_right = comparator_device(cell, devices["comparator_preamp_cascode"], middle + 1.6, 13.5)
+    reset_left = comparator_device(cell, devices["comparator_preamp_reset"], middle - 2.025, 15.5)
+    reset_right = comparator_device(cell, devices["comparator_preamp_reset"], middle + 2.025, 15.5)
+    rect(cell, "nwell", 0, 14.45, width, height)
+
+    # x1 from the outer fingers on a met1 bus under the left cascode
+    ends = []
+    for strip in (a1["left"], a2["right"]):
+        comparator_strip_via(cell, strip)
+        x, y = comparator_center(strip)
+        wire(cell, "met2", [(x, y), (x, 12.55)], 0.32)
+        via(cell, x, 12.55, x, 12.55, "met1", "met2")
+        ends.append(x)
+    rect(cell, "met1", ends[0] - 0.2, 12.4, ends[1] + 0.2, 12.7)
+    strip = cascode_left["right"]
+    rect(cell, "met1", strip[0], 12.4, strip[2], strip[1] + 0.2)
+
+    # x2 from the centre fingers straight up to the right cascode
+    for strip in (b1["right"], b2["left"]):
+        comparator_strip_via(cell, strip)
+    strip = cascode_right["left"]
+    comparator_strip_via(cell, strip, 0.35)
+    x, y = comparator_center(strip)
+    rect(cell, "met2", b1["right"][0] - 0.1, 9.4, b2["left"][2] + 0.1, y + 0.2)
+    rect(cell, "met2", b1["right"][0] - 0.1, y - 0.2, x + 0.16, y + 0.2)
+
+    # cascode gates on vdd
+    gate = cascode_left["top"]
+    rect(cell, "met1", gate[0], gate[1], cascode_right["top"][2], gate[3])
+    y = (gate[1] + gate[3]) / 2
+    via(cell, middle, y, middle, y, "met1", "met2")
+    wire(cell, "met2", [(middle, y), (middle, height - 0.5)], 0.32)
+    via(cell, middle, height - 0.5, middle, height - 0.5, "met1", "met2")
+    for strip in (reset_left["right"], reset_right["left"]):
+        rect(cell, "met1", strip[0], strip[1], strip[2], height - 0.5)
+
+    # clk to the resets only, along the vdd side
+    gate = reset_left["bottom"]
+    rect(cell, "met1", gate[0], gate[1], width, gate[3])
+    pin(cell, "met1", width - 1.0, gate[1], width, gate[3], "clk")
+
+    # OUTPUTS
+    # Both tracks run the same length from the left cascode, so outp and outn carry equal wire.
+    start = comparator_center(cascode_left["left"])[0] - 0.3
+    for net, cascode, reset, track in (("outn", cascode_left["left"], reset_left["left"], 13.1),
+                                       ("outp", cascode_right["right"], reset_right["right"], 13.8)):
+        x, _ = comparator_center(cascode)
+        comparator_strip_via(cell, cascode, 0.35)
+        via(cell, x, 15.5, x, 15.5, "met1", "met2")
+        wire(cell, "met2", [(x, track), (x, 15.5)], 0.32)
+        via(cell, x, track, x, track, "met2", "met3")
+        rect(cell, "met3", start, track - 0.2, width, track + 0.2)
+        pin(cell, "met3", width - 1.0, track - 0.2, width, track + 0.2, net)
+    return cell
+
+
+BLOCKS = [averaging_filter, comparator_preamp]
 
 
 def main():
