@@ -204,6 +204,9 @@ def comparator_strip_via(cell, box, margin=0.2):
 
 
 COMPARATOR_HEIGHT = 17.0
+COMPARATOR_OUTN = 13.1  # preamp outn, latch inn
+COMPARATOR_OUTP = 13.8  # preamp outp, latch inp
+COMPARATOR_CLOCK = (14.855, 15.085)  # met1 clk where the two cells meet
 
 
 def comparator_preamp(library):
@@ -338,13 +341,13 @@ def comparator_preamp(library):
     # clk to the resets only, along the vdd side
     gate = reset_left["bottom"]
     rect(cell, "met1", gate[0], gate[1], width, gate[3])
-    pin(cell, "met1", width - 1.0, gate[1], width, gate[3], "clk")
+    pin(cell, "met1", width - 1.0, COMPARATOR_CLOCK[0], width, COMPARATOR_CLOCK[1], "clk")
 
     # OUTPUTS
     # Both tracks run the same length from the left cascode, so outp and outn carry equal wire.
     start = comparator_center(cascode_left["left"])[0] - 0.3
-    for net, cascode, reset, track in (("outn", cascode_left["left"], reset_left["left"], 13.1),
-                                       ("outp", cascode_right["right"], reset_right["right"], 13.8)):
+    for net, cascode, reset, track in (("outn", cascode_left["left"], reset_left["left"], COMPARATOR_OUTN),
+                                       ("outp", cascode_right["right"], reset_right["right"], COMPARATOR_OUTP)):
         x, _ = comparator_center(cascode)
         comparator_strip_via(cell, cascode, 0.35)
         via(cell, x, 15.5, x, 15.5, "met1", "met2")
@@ -355,7 +358,145 @@ def comparator_preamp(library):
     return cell
 
 
-BLOCKS = [averaging_filter, comparator_preamp]
+# COMPARATOR LATCH
+
+def comparator_latch(library):
+    cell = gdstk.Cell("comparator_latch")
+    height = COMPARATOR_HEIGHT
+    nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    lvt_nfet, lvt_pfet = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+    sizes = {
+        "input": (lvt_pfet, 1.2, 3), "pmin": (pfet, 0.42, 0.15), "done": (pfet, 0.42, 1),
+        "hold": (pfet, 0.42, 15), "cross": (lvt_nfet, 0.42, 0.15), "nmin": (nfet, 0.42, 0.15),
+        "trip": (nfet, 0.42, 0.5), "write": (nfet, 0.84, 0.15),
+    }
+    devices = {}
+    for name, (device, w, l) in sizes.items():
+        top = 0 if device in (pfet, lvt_pfet) else 1
+        devices[name] = (device, {"w": w, "l": l, "nf": 1, "guard": 0, "topc": top, "botc": 1 - top})
+    devices = generate({f"comparator_latch_{name}": spec for name, spec in devices.items()})
+
+    # ROWS
+    # (size, left strip, gate, right strip); pfets take their gate from below, nfets from above
+    pfets = [
+        ("pmin", "ckb", "clk", "vdd"),        # XCp
+        ("pmin", "vdd", "dn", "inp"),         # XPu1
+        ("input", "vdd", "vdd", "vdd"),       # dummy
+        ("input", "vdd", "inp", "l1"),        # XMi1
+        ("input", "l2", "inn", "vdd"),        # XMi2
+        ("input", "vdd", "vdd", "vdd"),       # dummy
+        ("pmin", "inn", "dn", "vdd"),         # XPu2
+        ("done", "vdd", "clk", "dn"),         # XDp
+        ("pmin", "vsr", "qb", "q"),           # XSap
+        ("pmin", "qb", "q", "vsr"),           # XSbp
+        ("hold", "vsr", "vss", "vdd"),        # XSl
+    ]
+    nfets = [
+        ("nmin", "vss", "clk", "ckb"),        # XCn
+        ("write", "vss", "l1", "q"),          # XSw1
+        ("trip", "q", "l1", "dn"),            # XDn1
+        ("nmin", "vss", "ckb", "l1"),         # XMr1
+        ("cross", "vss", "l2", "l1"),         # XMn1
+        ("cross", "l2", "l1", "vss"),         # XMn2
+        ("nmin", "l2", "ckb", "vss"),         # XMr2
+        ("trip", "dn", "l2", "qb"),           # XDn2
+        ("write", "qb", "l2", "vss"),         # XSw2
+        ("nmin", "q", "qb", "vss"),           # XSan
+        ("nmin", "vss", "q", "qb"),           # XSbn
+    ]
+    terminals = []  # (net, x, y, layer)
+
+    def draw_row(row, start, y, rail):
+        """Places a row left to right; signal terminals get a via on an arm, rail terminals run to the strap."""
+        placed = []
+        x = start
+        for index, (size, left, gate_net, right) in enumerate(row):
+            device = devices[f"comparator_latch_{size}"]
+            (x0, _), (x1, _) = shapes(device, "diff")[0]
+            half = (x1 - x0) / 2
+            if index:
+                x += half
+            ends = comparator_device(cell, device, x, y)
+            gate = ends["top"] or ends["bottom"]
+            for side, net in (("left", left), ("right", right)):
+                strip = ends[side]
+                if net == rail:
+                    reach = 0.5 if rail == "vss" else height - 0.5
+                    rect(cell, "met1", strip[0], min(strip[1], reach), strip[2], max(strip[3], reach))
+                    continue
+                _, center = comparator_center(strip)
+                edge = strip[0] - 0.3 if side == "left" else strip[2] + 0.3
+                rect(cell, "met1", min(edge, strip[0]), center - 0.15, max(edge, strip[2]), center + 0.15)
+                terminals.append((net, edge, center, "met1"))
+            gate_x, _ = comparator_center(gate)
+            if gate_net == rail:
+                strip = ends["left"]
+                rect(cell, "met1", strip[0], min(gate[1], strip[1] + 0.2), gate[0] + 0.3, max(gate[3], strip[3] - 0.2))
+            else:
+                gate_y = gate[3] if ends["top"] else gate[1]
+                terminals.append((gate_net, gate_x, gate_y, "met1"))
+            placed.append(ends)
+            x += half + 1.3
+        return x
+
+    right_p = draw_row(pfets, 3.5, 14.0, "vdd")
+    right_n = draw_row(nfets, 6.82, 2.2, "vss")
+    width = round(max(right_p, right_n) + 0.25, 1)
+    comparator_straps(cell, width, height)
+    rect(cell, "nwell", 0, 12.5, width, height)
+
+    # EDGE TERMINALS
+    # inp, inn and clk meet the preamp's outp, outn and clk at the left edge; clk also leaves on the right.
+    pin(cell, "met3", 0, COMPARATOR_OUTP - 0.2, 0.8, COMPARATOR_OUTP + 0.2, "inp")
+    terminals.append(("inp", 0.6, COMPARATOR_OUTP, "met3"))
+    pin(cell, "met3", 0, COMPARATOR_OUTN - 0.2, 1.5, COMPARATOR_OUTN + 0.2, "inn")
+    terminals.append(("inn", 1.3, COMPARATOR_OUTN, "met3"))
+    rect(cell, "met1", 0, COMPARATOR_CLOCK[0], 2.2, COMPARATOR_CLOCK[1])
+    terminals.append(("clk", 2.0, sum(COMPARATOR_CLOCK) / 2, "met1"))
+    terminals.append(("vss", width - 0.6, 0.5, "met1"))
+
+    # CHANNEL
+    # One met3 track a net between the rows and a met2 stub from every terminal. A stub from above
+    # must end over a stub from below at the same place, so the tracks are stacked in that order.
+    middle = 8.0
+    below = {}
+    for net, x, y, _ in terminals:
+        for other, x2, y2, _ in terminals:
+            if other != net and y < middle < y2 and abs(x - x2) < 0.6:
+                below.setdefault(other, set()).add(net)
+    order = []
+    nets = sorted({net for net, _, _, _ in terminals})
+    while nets:
+        ready = [net for net in nets if not below.get(net, set()) - set(order)]
+        if not ready:
+            sys.exit(f"layout: comparator_latch has no track order for {nets}")
+        order.append(ready[0])
+        nets.remove(ready[0])
+    track = {net: 3.8 + 0.7 * index for index, net in enumerate(order)}
+    stubs = []
+    for net, x, y, layer in terminals:
+        level = track[net]
+        if layer == "met3":
+            via(cell, x, y, x, y, "met2", "met3")
+        else:
+            via(cell, x, y, x, y, "met1", "met2")
+        wire(cell, "met2", [(x, y), (x, level)], 0.32)
+        via(cell, x, level, x, level, "met2", "met3")
+        stubs.append((net, x, min(y, level), max(y, level)))
+    for index, (net, x, bottom, top) in enumerate(stubs):
+        for other, x2, bottom2, top2 in stubs[index + 1:]:
+            if other != net and abs(x - x2) < 0.6 and bottom < top2 + 0.3 and bottom2 < top + 0.3:
+                sys.exit(f"layout: comparator_latch stubs of {net} and {other} collide at x={x:.2f}")
+    for net, level in track.items():
+        xs = [x for name, x, _, _ in stubs if name == net]
+        right = width if net in ("clk", "q", "qb") else max(xs) + 0.185
+        rect(cell, "met3", min(xs) - 0.185, level - 0.185, right, level + 0.185)
+    for net in ("clk", "q", "qb"):
+        pin(cell, "met3", width - 1.0, track[net] - 0.185, width, track[net] + 0.185, net)
+    return cell
+
+
+BLOCKS = [averaging_filter, comparator_preamp, comparator_latch]
 
 
 def main():
