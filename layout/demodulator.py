@@ -339,8 +339,9 @@ def comparator_preamp(library):
         rect(cell, "met1", strip[0], strip[1], strip[2], height - 0.5)
 
     # clk to the resets only, along the vdd side
+    # It starts past outn's riser so that it crosses both outputs once.
     gate = reset_left["bottom"]
-    rect(cell, "met1", gate[0], gate[1], width, gate[3])
+    rect(cell, "met1", comparator_center(reset_left["left"])[0] - 0.5, gate[1], width, gate[3])
     pin(cell, "met1", width - 1.0, COMPARATOR_CLOCK[0], width, COMPARATOR_CLOCK[1], "clk")
 
     # OUTPUTS
@@ -355,6 +356,16 @@ def comparator_preamp(library):
         via(cell, x, track, x, track, "met2", "met3")
         rect(cell, "met3", start, track - 0.2, width, track + 0.2)
         pin(cell, "met3", width - 1.0, track - 0.2, width, track + 0.2, net)
+
+    # vss tracks on either side keep clk off outp and give both outputs the same neighbours
+    tie = width - 0.65
+    shields = (COMPARATOR_OUTN - 0.7, COMPARATOR_OUTP + 0.7)
+    for level in shields:
+        rect(cell, "met3", start, level - 0.185, width - 0.4, level + 0.185)
+        via(cell, tie, level, tie, level, "met2", "met3")
+    rect(cell, "met1", width - 0.9, 11.4, width - 0.4, shields[0] + 0.2)
+    via(cell, tie, shields[0], tie, shields[0], "met1", "met2")
+    wire(cell, "met2", [(tie, shields[0]), (tie, shields[1])], 0.32)
     return cell
 
 
@@ -379,7 +390,7 @@ def comparator_latch(library):
     # ROWS
     # (size, left strip, gate, right strip); pfets take their gate from below, nfets from above
     pfets = [
-        ("pmin", "ckb", "clk", "vdd"),        # XCp
+        ("pmin", "vdd", "clk", "ckb"),        # XCp
         ("pmin", "vdd", "dn", "inp"),         # XPu1
         ("input", "vdd", "vdd", "vdd"),       # dummy
         ("input", "vdd", "inp", "l1"),        # XMi1
@@ -451,48 +462,56 @@ def comparator_latch(library):
     terminals.append(("inp", 0.6, COMPARATOR_OUTP, "met3"))
     pin(cell, "met3", 0, COMPARATOR_OUTN - 0.2, 1.5, COMPARATOR_OUTN + 0.2, "inn")
     terminals.append(("inn", 1.3, COMPARATOR_OUTN, "met3"))
-    rect(cell, "met1", 0, COMPARATOR_CLOCK[0], 2.2, COMPARATOR_CLOCK[1])
-    terminals.append(("clk", 2.0, sum(COMPARATOR_CLOCK) / 2, "met1"))
+    rect(cell, "met1", 0, COMPARATOR_CLOCK[0], 3.0, COMPARATOR_CLOCK[1])
+    terminals.append(("clk", 2.8, sum(COMPARATOR_CLOCK) / 2, "met1"))
     terminals.append(("vss", width - 0.6, 0.5, "met1"))
 
     # CHANNEL
-    # One met3 track a net between the rows and a met2 stub from every terminal. A stub from above
-    # must end over a stub from below at the same place, so the tracks are stacked in that order.
-    middle = 8.0
-    below = {}
-    for net, x, y, _ in terminals:
-        for other, x2, y2, _ in terminals:
-            if other != net and y < middle < y2 and abs(x - x2) < 0.6:
-                below.setdefault(other, set()).add(net)
-    order = []
-    nets = sorted({net for net, _, _, _ in terminals})
-    while nets:
-        ready = [net for net in nets if not below.get(net, set()) - set(order)]
-        if not ready:
-            sys.exit(f"layout: comparator_latch has no track order for {nets}")
-        order.append(ready[0])
-        nets.remove(ready[0])
-    track = {net: 3.8 + 0.7 * index for index, net in enumerate(order)}
+    # One met3 track a net between the rows and a met2 stub from every terminal. Each pair of
+    # mirrored nets lies between two vss tracks over the same span, so both see the same load.
+    order = ["clk", "ckb", "dn", "vsr", "vss", "q", "qb", "vss", "l1", "l2", "vss", "inn", "inp", "vss"]
+    levels = {}
+    for index, net in enumerate(order):
+        levels.setdefault(net, []).append(3.6 + 0.67 * index)
     stubs = []
     for net, x, y, layer in terminals:
-        level = track[net]
+        if y < 8.0:
+            reach = levels[net][-1] if net == "vss" else levels[net][0]
+        else:
+            reach = levels[net][-1]
         if layer == "met3":
             via(cell, x, y, x, y, "met2", "met3")
         else:
             via(cell, x, y, x, y, "met1", "met2")
-        wire(cell, "met2", [(x, y), (x, level)], 0.32)
-        via(cell, x, level, x, level, "met2", "met3")
-        stubs.append((net, x, min(y, level), max(y, level)))
+        wire(cell, "met2", [(x, y), (x, reach)], 0.32)
+        for level in levels[net]:
+            if min(y, reach) <= level <= max(y, reach):
+                via(cell, x, level, x, level, "met2", "met3")
+        stubs.append((net, x, min(y, reach), max(y, reach)))
     for index, (net, x, bottom, top) in enumerate(stubs):
         for other, x2, bottom2, top2 in stubs[index + 1:]:
             if other != net and abs(x - x2) < 0.6 and bottom < top2 + 0.3 and bottom2 < top + 0.3:
                 sys.exit(f"layout: comparator_latch stubs of {net} and {other} collide at x={x:.2f}")
-    for net, level in track.items():
+
+    pairs = [("q", "qb"), ("l1", "l2"), ("inn", "inp")]
+    span = {}
+    for pair in pairs:
+        xs = [x for name, x, _, _ in stubs if name in pair]
+        for net in pair:
+            span[net] = (min(xs) - 0.185, max(xs) + 0.185)
+    for net in ("clk", "ckb", "dn", "vsr"):
         xs = [x for name, x, _, _ in stubs if name == net]
-        right = width if net in ("clk", "q", "qb") else max(xs) + 0.185
-        rect(cell, "met3", min(xs) - 0.185, level - 0.185, right, level + 0.185)
+        span[net] = (min(xs) - 0.185, max(xs) + 0.185)
+    shield = (min(low for low, _ in span.values()), width - 0.6 + 0.185)
     for net in ("clk", "q", "qb"):
-        pin(cell, "met3", width - 1.0, track[net] - 0.185, width, track[net] + 0.185, net)
+        span[net] = (span[net][0], width)
+    for net, ys in levels.items():
+        low, high = shield if net == "vss" else span[net]
+        for level in ys:
+            rect(cell, "met3", low, level - 0.185, high, level + 0.185)
+    for net in ("clk", "q", "qb"):
+        level = levels[net][0]
+        pin(cell, "met3", width - 1.0, level - 0.185, width, level + 0.185, net)
     return cell
 
 
