@@ -188,8 +188,10 @@ def comparator_tap(cell, x0, y0, x1, y1, implant):
 def comparator_straps(cell, width, height):
     """vss along the bottom and vdd along the top, at the same heights in both comparator cells."""
     comparator_tap(cell, 0.3, 0.25, width - 0.3, 0.75, "psdm")
+    rect(cell, "psdm", 0, 0.125, width, 0.875)
     pin(cell, "met1", 0, 0, width, 1.0, "vss")
     comparator_tap(cell, 0.3, height - 0.75, width - 0.3, height - 0.25, "nsdm")
+    rect(cell, "nsdm", 0, height - 0.875, width, height - 0.125)
     pin(cell, "met1", 0, height - 1.0, width, height, "vdd")
 
 
