@@ -205,10 +205,10 @@ def comparator_strip_via(cell, box, margin=0.2):
     via(cell, x, box[1] + margin, x, box[3] - margin, "met1", "met2")
 
 
-COMPARATOR_HEIGHT = 17.0
-COMPARATOR_OUTN = 13.1  # preamp outn, latch inn
-COMPARATOR_OUTP = 13.8  # preamp outp, latch inp
-COMPARATOR_CLOCK = (14.855, 15.085)  # met1 clk where the two cells meet
+COMPARATOR_HEIGHT = 18.0
+COMPARATOR_OUTN = 14.1  # preamp outn, latch inn
+COMPARATOR_OUTP = 14.8  # preamp outp, latch inp
+COMPARATOR_CLOCK = (15.855, 16.085)  # met1 clk where the two cells meet
 
 
 def comparator_preamp(library):
@@ -261,13 +261,13 @@ def comparator_preamp(library):
         drains.append(x)
 
     # INPUT PAIR
-    # ABBA in w=1 fingers between dummies, mirrored about the middle: each finger's source faces the centre pair.
+    # ABBA in w=1 fingers between dummies, mirrored about the middle
     pitch = 8.92
     first = middle - 2.5 * pitch
     pair = [comparator_device(cell, devices["comparator_preamp_input"], first + index * pitch, 9.6)
             for index in range(6)]
     dummy_left, a1, b1, b2, a2, dummy_right = pair
-    sources = [a1["right"], b1["left"], b2["right"], a2["left"]]
+    sources = [a1["left"], b1["right"], b2["left"], a2["right"]]
     for strip in sources:
         comparator_strip_via(cell, strip)
         x, y = comparator_center(strip)
@@ -303,32 +303,29 @@ def comparator_preamp(library):
     pin(cell, "met1", 0, 10.75, 1.0, 11.05, "inp")
 
     # CASCODES AND RESETS
-    cascode_left = comparator_device(cell, devices["comparator_preamp_cascode"], middle - 1.6, 13.5)
-    cascode_right = comparator_device(cell, devices["comparator_preamp_cascode"], middle + 1.6, 13.5)
-    reset_left = comparator_device(cell, devices["comparator_preamp_reset"], middle - 2.025, 15.5)
-    reset_right = comparator_device(cell, devices["comparator_preamp_reset"], middle + 2.025, 15.5)
-    rect(cell, "nwell", 0, 14.45, width, height)
+    cascode_left = comparator_device(cell, devices["comparator_preamp_cascode"], middle - 1.6, 14.5)
+    cascode_right = comparator_device(cell, devices["comparator_preamp_cascode"], middle + 1.6, 14.5)
+    reset_y = 16.5
+    reset_left = comparator_device(cell, devices["comparator_preamp_reset"], middle - 2.025, reset_y)
+    reset_right = comparator_device(cell, devices["comparator_preamp_reset"], middle + 2.025, reset_y)
+    rect(cell, "nwell", 0, 15.45, width, height)
 
-    # x1 from the outer fingers on a met1 bus under the left cascode
-    ends = []
-    for strip in (a1["left"], a2["right"]):
-        comparator_strip_via(cell, strip)
-        x, y = comparator_center(strip)
-        wire(cell, "met2", [(x, y), (x, 12.55)], 0.32)
-        via(cell, x, 12.55, x, 12.55, "met1", "met2")
-        ends.append(x)
-    rect(cell, "met1", ends[0] - 0.2, 12.4, ends[1] + 0.2, 12.7)
-    strip = cascode_left["right"]
-    rect(cell, "met1", strip[0], 12.4, strip[2], strip[1] + 0.2)
-
-    # x2 from the centre fingers straight up to the right cascode
-    for strip in (b1["right"], b2["left"]):
-        comparator_strip_via(cell, strip)
-    strip = cascode_right["left"]
-    comparator_strip_via(cell, strip, 0.35)
-    x, y = comparator_center(strip)
-    rect(cell, "met2", b1["right"][0] - 0.1, 9.4, b2["left"][2] + 0.1, y + 0.2)
-    rect(cell, "met2", b1["right"][0] - 0.1, y - 0.2, x + 0.16, y + 0.2)
+    # CASCODE SOURCES
+    # x1 and x2 run on buses of one span between the lower vss rail and a vss line, so that clk,
+    # which kicks a cascode source hard, reaches neither of them.
+    fingers = {"x1": [a1["right"], a2["left"]], "x2": [b1["left"], b2["right"]]}
+    columns = [comparator_center(strip)[0] for strips in fingers.values() for strip in strips]
+    low, high = min(columns) - 0.2, max(columns) + 0.2
+    for net, level, cascode in (("x1", 12.45, cascode_left["right"]), ("x2", 13.05, cascode_right["left"])):
+        rect(cell, "met1", low, level - 0.15, high, level + 0.15)
+        comparator_strip_via(cell, cascode, 0.35)
+        for strip in fingers[net] + [cascode]:
+            if strip is not cascode:
+                comparator_strip_via(cell, strip)
+            x, y = comparator_center(strip)
+            wire(cell, "met2", [(x, y), (x, level)], 0.32)
+            via(cell, x, level, x, level, "met1", "met2")
+    rect(cell, "met1", low - 0.2, 13.5, width - 0.4, 13.8)
 
     # cascode gates on vdd
     gate = cascode_left["top"]
@@ -353,8 +350,8 @@ def comparator_preamp(library):
                                        ("outp", cascode_right["right"], reset_right["right"], COMPARATOR_OUTP)):
         x, _ = comparator_center(cascode)
         comparator_strip_via(cell, cascode, 0.35)
-        via(cell, x, 15.5, x, 15.5, "met1", "met2")
-        wire(cell, "met2", [(x, track), (x, 15.5)], 0.32)
+        via(cell, x, reset_y, x, reset_y, "met1", "met2")
+        wire(cell, "met2", [(x, track), (x, reset_y)], 0.32)
         via(cell, x, track, x, track, "met2", "met3")
         rect(cell, "met3", start, track - 0.2, width, track + 0.2)
         pin(cell, "met3", width - 1.0, track - 0.2, width, track + 0.2, net)
@@ -365,7 +362,7 @@ def comparator_preamp(library):
     for level in shields:
         rect(cell, "met3", start, level - 0.185, width - 0.4, level + 0.185)
         via(cell, tie, level, tie, level, "met2", "met3")
-    rect(cell, "met1", width - 0.9, 11.4, width - 0.4, shields[0] + 0.2)
+    rect(cell, "met1", width - 0.9, 11.4, width - 0.4, 13.8)
     via(cell, tie, shields[0], tie, shields[0], "met1", "met2")
     wire(cell, "met2", [(tie, shields[0]), (tie, shields[1])], 0.32)
     return cell
@@ -390,7 +387,8 @@ def comparator_latch(library):
     devices = generate({f"comparator_latch_{name}": spec for name, spec in devices.items()})
 
     # ROWS
-    # (size, left strip, gate, right strip); pfets take their gate from below, nfets from above
+    # Each entry names the size, then the nets of the left strip, the gate and the right strip.
+    # Gates face the channel between the rows.
     pfets = [
         ("pmin", "vdd", "clk", "ckb"),        # XCp
         ("pmin", "vdd", "dn", "inp"),         # XPu1
@@ -421,7 +419,6 @@ def comparator_latch(library):
 
     def draw_row(row, start, y, rail):
         """Places a row left to right; signal terminals get a via on an arm, rail terminals run to the strap."""
-        placed = []
         x = start
         for index, (size, left, gate_net, right) in enumerate(row):
             device = devices[f"comparator_latch_{size}"]
@@ -448,7 +445,6 @@ def comparator_latch(library):
             else:
                 gate_y = gate[3] if ends["top"] else gate[1]
                 terminals.append((gate_net, gate_x, gate_y, "met1"))
-            placed.append(ends)
             x += half + 1.3
         return x
 
@@ -477,10 +473,7 @@ def comparator_latch(library):
         levels.setdefault(net, []).append(3.6 + 0.67 * index)
     stubs = []
     for net, x, y, layer in terminals:
-        if y < 8.0:
-            reach = levels[net][-1] if net == "vss" else levels[net][0]
-        else:
-            reach = levels[net][-1]
+        reach = levels[net][-1]
         if layer == "met3":
             via(cell, x, y, x, y, "met2", "met3")
         else:
