@@ -403,7 +403,6 @@ def comparator_latch(library):
         ("hold", "vsr", "vss", "vdd"),        # XSl
     ]
     nfets = [
-        ("nmin", "vss", "clk", "ckb"),        # XCn
         ("write", "vss", "l1", "q"),          # XSw1
         ("trip", "q", "l1", "dn"),            # XDn1
         ("nmin", "vss", "ckb", "l1"),         # XMr1
@@ -414,6 +413,7 @@ def comparator_latch(library):
         ("write", "qb", "l2", "vss"),         # XSw2
         ("nmin", "q", "qb", "vss"),           # XSan
         ("nmin", "vss", "q", "qb"),           # XSbn
+        ("nmin", "vss", "clk", "ckb"),        # XCn
     ]
     terminals = []  # (net, x, y, layer)
 
@@ -448,20 +448,21 @@ def comparator_latch(library):
             x += half + 1.3
         return x
 
-    right_p = draw_row(pfets, 3.5, 14.0, "vdd")
-    right_n = draw_row(nfets, 6.82, 2.2, "vss")
+    right_p = draw_row(pfets, 5.5, 14.0, "vdd")
+    right_n = draw_row(nfets, 10.85, 2.2, "vss")
     width = round(max(right_p, right_n) + 0.25, 1)
     comparator_straps(cell, width, height)
     rect(cell, "nwell", 0, 12.5, width, height)
 
     # EDGE TERMINALS
-    # inp, inn and clk meet the preamp's outp, outn and clk at the left edge; clk also leaves on the right.
+    # inp, inn and clk meet the preamp's outp, outn and clk at the left edge, and clk also leaves
+    # on the right. The clk riser runs midway between the inp and inn risers, so its kick is common mode.
     pin(cell, "met3", 0, COMPARATOR_OUTP - 0.2, 0.8, COMPARATOR_OUTP + 0.2, "inp")
     terminals.append(("inp", 0.6, COMPARATOR_OUTP, "met3"))
-    pin(cell, "met3", 0, COMPARATOR_OUTN - 0.2, 1.5, COMPARATOR_OUTN + 0.2, "inn")
-    terminals.append(("inn", 1.3, COMPARATOR_OUTN, "met3"))
-    rect(cell, "met1", 0, COMPARATOR_CLOCK[0], 3.0, COMPARATOR_CLOCK[1])
-    terminals.append(("clk", 2.8, sum(COMPARATOR_CLOCK) / 2, "met1"))
+    pin(cell, "met3", 0, COMPARATOR_OUTN - 0.2, 2.2, COMPARATOR_OUTN + 0.2, "inn")
+    terminals.append(("inn", 2.0, COMPARATOR_OUTN, "met3"))
+    rect(cell, "met1", 0, COMPARATOR_CLOCK[0], 1.5, COMPARATOR_CLOCK[1])
+    terminals.append(("clk", 1.3, sum(COMPARATOR_CLOCK) / 2, "met1"))
     terminals.append(("vss", width - 0.6, 0.5, "met1"))
 
     # CHANNEL
@@ -472,6 +473,7 @@ def comparator_latch(library):
     for index, net in enumerate(order):
         levels.setdefault(net, []).append(3.6 + 0.67 * index)
     stubs = []
+    landed = []  # (net, x, level) of every via2 on a track
     for net, x, y, layer in terminals:
         reach = levels[net][-1]
         if layer == "met3":
@@ -481,7 +483,12 @@ def comparator_latch(library):
         wire(cell, "met2", [(x, y), (x, reach)], 0.32)
         for level in levels[net]:
             if min(y, reach) <= level <= max(y, reach):
-                via(cell, x, level, x, level, "met2", "met3")
+                near = [x2 for net2, x2, level2 in landed if net2 == net and level2 == level and abs(x2 - x) < 0.6]
+                if near:
+                    wire(cell, "met2", [(near[0], level), (x, level)], 0.32)
+                else:
+                    via(cell, x, level, x, level, "met2", "met3")
+                    landed.append((net, x, level))
         stubs.append((net, x, min(y, reach), max(y, reach)))
     for index, (net, x, bottom, top) in enumerate(stubs):
         for other, x2, bottom2, top2 in stubs[index + 1:]:
