@@ -67,10 +67,14 @@ def group_noise(contributions, instances, tolerance=0.01):
     summed = math.sqrt(sum(value ** 2 for value in devices.values()))
     if total <= 0 or abs(summed - total) > tolerance * total:
         raise ValueError(f"the devices add up to {summed:.4g} V against a total of {total:.4g} V")
-    missing = [instance for instance in instances if instance.lower() not in devices]
+    # a kit subcircuit that wraps another (res_high_po_0p35) lists its noise one level down
+    members = {instance.lower(): [value for path, value in devices.items()
+                                  if path == instance.lower() or path.startswith(instance.lower() + ".")]
+               for instance in instances}
+    missing = [instance for instance, values in members.items() if not values]
     if missing:
         raise KeyError(f"no noise listed for {', '.join(missing)}")
-    group = math.sqrt(sum(devices[instance.lower()] ** 2 for instance in instances))
+    group = math.sqrt(sum(value ** 2 for values in members.values() for value in values))
     return total, group
 
 

@@ -320,6 +320,48 @@ clear of both crossings at every phase. Four decisions a bit (a 200 kHz clock) w
 keep one at least 5 us from either crossing, at the cost of the comparator's clocked
 current. This is open.
 
+## Layout
+
+layout/demodulator.py draws each leaf with gdstk, taking the devices from Magic's sky130
+generators in one batch run, and `make layout` writes build/gds. Each leaf has its own
+configuration of kind analog (signoff/LEAF.toml) with its area and one bench row on the
+block alone, all judged on the extracted leaf. Figures below are from those runs on this
+commit's parent tree.
+
+| leaf | area (um2) | row on the leaf, extracted |
+|---|---|---|
+| averaging_filter | 3,008 | capacitance at vavg 4.76 to 5.94 pF over the corners |
+| envelope_detector | 22,364 | pair current 34.2 to 51.3 nA (42.6 at tt) |
+| comparator_preamp | 1,026 | supply current 11.3 nA at tt |
+| comparator_latch | 986 | no wrong decision in four |
+
+The leaves take 27,384 um2 of the plan's 30,000, and the detector alone takes 22,364, most
+of it the 70 x 70 um filter stack, the 50 x 50 um timer capacitor and the 138 um mirror row.
+
+- Matching: the pair and the degeneration each as four fingers in `D A B B A B A A B D`
+  with dummies; xmna and xmnb as nine equal 4/8 um units with xmna in the centre; the
+  pfet mirror in one row with dummies; the comparator's pair interdigitated with dummies.
+- The filter stack is drawn directly, because the generators' via arrays overlap when
+  two MIMs are stacked. met4 is shared by xcf's top plate and xcf2's bottom plate, so
+  xcf2's top plate is vss and the schematic lists it first.
+- xcfm is nine 22.2/20 um units in abutted guard rings, because one three-finger device
+  left its middle more than 15 um from an n-tap (LU.3).
+
+The drawn reference does not give the schematic's current. xmnb is eight units of xmna's
+width in layout, where the schematic had one 32 um device in another model bin, so I_ref
+falls from 2.23 to 1.72 nA at tt and from 1.97 to 1.22 nA at ss_cold (detector bias bench,
+schematic against extracted). The schematic has to be rewritten as units and the reference
+re-centred before the whole-circuit rows move onto the extracted leaves, so the models
+configuration still simulates the schematics. With the extracted leaves (not in CI) the
+noise at the comparator input is 0.95, 0.92 and 0.80 mV rms at tt, ss_cold and ff_hot, and
+the stability bench gives a crossover of 3.05 kHz at tt, 1.75 kHz at ss_cold and 209 Hz at
+ff_hot, which is not yet explained.
+
+The top cell's script places the leaves by their pins, but it stops on the drawn preamp,
+whose inp and inn pins lie closer than the 1.5 um it needs between pins on one edge. The
+wire-load capacitors of analog/demodulator.spice stay until the top cell is extracted,
+because signoff's LVS refuses ideal elements.
+
 ## CPU time
 
 Measured on this machine (8 cores, one thread each) with /usr/bin/time around `signoff sim`,
