@@ -30,8 +30,10 @@ bit_recovery had moved the context of the planted lead-decision fault's patch. T
 was regenerated afterwards. On a fresh clone of 96b2093 the faults check applied it and the
 logic bench failed under it, but that check was stopped before its clean baseline ended, so
 it gave no verdict, and the whole .ci/run has not been rerun since. No row has been judged
-on an extracted layout, because the core is not drawn yet. signoff/pending lists every open
-item.
+on an extracted layout. The four leaves are now drawn and judged in their own
+configurations (table below), but the whole-circuit rows still run on the schematics,
+because the drawn reference gives less current than the schematic (design notes, Layout).
+signoff/pending lists every open item.
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
@@ -55,7 +57,9 @@ item.
 
 The 1% eye is 11.9 times the noise at the comparator input at tt, so a chip with the noise
 of the .noise estimate errs far less often than the noiseless transient benches could show,
-at the clock phase of these runs. Over the data-to-clock phase the eye at tt falls to 5.7 mV
+at the clock phase of these runs. The ff_hot 600 mV drop comes from the place of the kept
+decision, 0.5 us after the next data edge, where the fast-rising envelope sits on the
+comparator's threshold. Over the data-to-clock phase the eye at tt falls to 5.7 mV
 (make phase, design notes), which is open. At tt the supply current is 111.2 nA of analog
 and 22.2 nA of logic (the synthesised bit_recovery as kit cell transistors on the same clock
 and decisions). The 40 mismatch samples at ss_cold all met the margin, with eyes of 47.4 to
@@ -65,8 +69,19 @@ dropped a bit, which is open. The operating rows come from `signoff sim` of the 
 bench on b8c6a57, which CI does not run. The whole-circuit records are converged
 to 0.69 mV (make tolerance, design notes).
 
-Every figure comes from the schematic with junction areas and estimated wire loads. The core
-is not drawn yet, so no figure is extracted. The design notes give the operating points,
+The whole-circuit figures come from the schematic with junction areas and estimated wire
+loads. The drawn leaves give these figures in their own configurations, each from the
+extracted leaf (`signoff run signoff/LEAF.toml` on 32ba741), with DRC, LVS and extraction
+passing:
+
+| leaf | area (um2) | its own row | figure, over the three corners |
+|---|---|---|---|
+| averaging_filter | 3,008 | capacitance at vavg | 4.76 to 5.94 pF |
+| envelope_detector | 22,364 | pair current, no carrier | 34.2 to 51.3 nA |
+| comparator_preamp | 1,026 | supply current, diode leg included | 10.8 to 11.3 nA |
+| comparator_latch | 986 | wrong decisions in four | 0 |
+
+The top cell is not assembled yet. The design notes give the operating points,
 the corner table, the tolerance and CPU figures and the failures met on the way.
 
 ## Ports
@@ -100,6 +115,7 @@ the corner table, the tolerance and CPU figures and the failures met on the way.
 
 ```
 make bench AMP=0.2 MI=0.01   # whole circuit with bit_recovery at the typical corner
+make layout                  # GDS of the four leaves in build/gds
 make test                    # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -114,7 +130,8 @@ and hold slack and route violations).
 ## Tools
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Yosys with read_slang,
-Python 3.11, the sky130A PDK under $PDK_ROOT, and for `make flow` OpenROAD with
+Python 3.11 with gdstk, Magic and netgen (the layout's device generators and its DRC, LVS
+and extraction through signoff), the sky130A PDK under $PDK_ROOT, and for `make flow` OpenROAD with
 OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow), KLayout and jq. The flow's
 own `make lvs` fails as installed, so flow/run.sh stops at `finish` and no LVS of the logic
 is claimed. It is judged by `signoff`, the project's
@@ -123,10 +140,11 @@ figure to the specification. The last line of `signoff run` is its verdict, and 
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending with its reason.
 
-## Layout
+## Repository
 
 ```
 analog/    one subcircuit per block, and the demodulator top
+layout/    the gdstk script that draws the core
 rtl/       bit_recovery and its benches
 flow/      OpenROAD flow configuration, constraints and run script for bit_recovery
 benches/   whole-circuit benches and the co-simulation wrapper

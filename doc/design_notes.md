@@ -325,14 +325,14 @@ current. This is open.
 layout/demodulator.py draws each leaf with gdstk, taking the devices from Magic's sky130
 generators in one batch run, and `make layout` writes build/gds. Each leaf has its own
 configuration of kind analog (signoff/LEAF.toml) with its area and one bench row on the
-block alone, all judged on the extracted leaf. Figures below are from those runs on this
-commit's parent tree.
+block alone, all judged on the extracted leaf. The figures below come from those runs on
+32ba741.
 
 | leaf | area (um2) | row on the leaf, extracted |
 |---|---|---|
 | averaging_filter | 3,008 | capacitance at vavg 4.76 to 5.94 pF over the corners |
 | envelope_detector | 22,364 | pair current 34.2 to 51.3 nA (42.6 at tt) |
-| comparator_preamp | 1,026 | supply current 11.3 nA at tt |
+| comparator_preamp | 1,026 | supply current 10.8 to 11.3 nA |
 | comparator_latch | 986 | no wrong decision in four |
 
 The leaves take 27,384 um2 of the plan's 30,000, and the detector alone takes 22,364, most
