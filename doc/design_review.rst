@@ -120,7 +120,8 @@ run that covers it. "Delivered" names what this version of the project runs.
      - Loses errors_1pct_typical once drawn
      - The assembled top cell, with the clock buffer, is to be extracted with coupling
        capacitance and the binding pattern rows run on that netlist.
-     - Not built yet: listed with the layout in signoff/pending.
+     - Not built yet: the leaves are drawn and extracted in their own configurations, and
+       the top cell's script does not yet assemble them (signoff/pending, top_extraction).
    * - R14
      - The reference and replica that set vb gave 7.1 of the 7.2 mV rms at the comparator
        input (.noise of venv - vavg, 20 Hz to 1 MHz, tt), because the gate bias took vb
@@ -166,7 +167,9 @@ run that covers it. "Delivered" names what this version of the project runs.
        their budgets.
      - Degrades margin when hot
      - With the corners, after the first circuit is judged in CI.
-     - Open: the corner table in the design notes gives the present figures.
+     - Partly met, on the schematic: crossover 278 Hz. Open and listed as ff_hot_budgets:
+       offset sigma 2.09 mV (8 samples), noise 0.57 mV, logic 31.7 nA (design notes,
+       Budgets at ff_hot).
    * - R18
      - At 600 mV the envelope rises within 0.5 us of a data edge and falls a clock later,
        so rising and falling bits first appear on different decision phases and the phase
@@ -175,5 +178,7 @@ run that covers it. "Delivered" names what this version of the project runs.
      - A change on the kept edge three clocks after a change on the lead edge keeps the
        phase during acquisition and counts toward lock. A change on the kept edge one clock
        after a change on the lead edge moves the phase, locked or not.
-     - Delivered: the logic bench's records with a fast rise and a slow fall (and the
-       reverse) at every phase, and errors_3pct_corners at 600 mV at every corner.
+     - Partly delivered: the logic bench's records with a fast rise and a slow fall (and
+       the reverse) at every phase pass, and 600 mV passes at tt and ss_cold. At ff_hot the
+       kept decision, 0.5 us after the next edge, sits on the rising envelope's crossing
+       and a bit is lost (signoff/pending, errors_3pct_corners).
