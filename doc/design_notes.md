@@ -357,6 +357,14 @@ noise at the comparator input is 0.95, 0.92 and 0.80 mV rms at tt, ss_cold and f
 the stability bench gives a crossover of 3.05 kHz at tt, 1.75 kHz at ss_cold and 209 Hz at
 ff_hot, which is not yet explained.
 
+The comparator's offset was run at tt with benches/comparator_offset.sp on copies that
+include the extracted cells (outside CI). The schematic gives 0.005 mV. The first drawn
+preamp gave +3.4 mV, and its 0.28 fF from clk to the cascode source x1 alone caused it, so
+x1 and x2 now run on equal buses shielded from clk (0.001 fF each), and the preamp alone
+gives -0.33 mV. The drawn latch alone gives +1.32 mV and both cells +1.16 mV. Its clk and
+dn couple unequally onto inp and inn (0.36 against 0.45 fF and 0.24 against 0.31 fF), and
+without those couplings the latch gives 0.39 mV, so they are the next thing to balance.
+
 The top cell's script places the leaves by their pins, but it stops on the drawn preamp,
 whose inp and inn pins lie closer than the 1.5 um it needs between pins on one edge. The
 wire-load capacitors of analog/demodulator.spice stay until the top cell is extracted,
