@@ -103,6 +103,9 @@ def generate(specs):
     defaults.
     """
     DEVICES.mkdir(parents=True, exist_ok=True)
+    # Magic loads a .mag left by an earlier run and draws over it, so start from none
+    for name in specs:
+        (DEVICES / f"{name}.mag").unlink(missing_ok=True)
     lines = []
     for name, (device, parameters) in specs.items():
         values = " ".join(f"{key} {value}" for key, value in parameters.items())
@@ -257,9 +260,6 @@ def _detector_devices():
         "small": (mim, {"w": 5, "l": 5}),
         "timer": (mim, {"w": 50, "l": 50, "wmax": 50, "lmax": 50}),
     }
-    # Magic loads a .mag left by an earlier run and draws over it, so start from none.
-    for stale in DEVICES.glob(f"{DETECTOR}_*.mag"):
-        stale.unlink()
     cells = generate({f"{DETECTOR}_{name}": spec for name, spec in specs.items()})
     return {name: cells[f"{DETECTOR}_{name}"] for name in specs}
 
