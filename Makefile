@@ -5,8 +5,6 @@ MI ?= 0.01
 VDD ?= 1.6
 CORNER ?= ss
 TEMP ?= 0
-PHASES ?= $(shell seq 0.5 0.5 9.5)
-PHASE_JOBS ?= 4
 
 RTL_BUILD := build/rtl
 VVP := $(RTL_BUILD)/bit_recovery.vvp
@@ -52,32 +50,42 @@ bench: venv rtl
 mc: venv rtl
 	signoff sim $(CONFIG) margin --corner $(call corner_name,$(CORNER)) --at vdd=$(VDD) --at temp=$(TEMP) --at amp=0.2 --at mi=0.03 --samples 40
 
-# One pattern run for each data-edge lead, PHASE_JOBS at a time, then errors and eye for each.
-# phase_table prints them again from build/phase; a lead whose run printed no figures is
-# listed and fails it.
+# One pattern run for each data-edge lead and setting, PHASE_JOBS at a time, then errors and
+# eye for each. Four decisions repeat every 5 us, so the leads span one half clock.
+# phase_table prints them again from build/phase; a run that printed no figures is listed and
+# fails it.
+PHASES ?= $(shell seq 0 0.5 4.5)
+PHASE_SETTINGS ?= tt:0.2:0.01 ss_cold:0.2:0.03 ff_hot:0.6:0.03
+PHASE_JOBS ?= 8
 phase: venv rtl
 	rm -rf build/phase
 	mkdir -p build/phase
-	printf '%s\n' $(PHASES) | xargs -P $(PHASE_JOBS) -I {} sh -c \
-	    'VIODEMOD_EDGE_LEAD_US={} signoff sim $(CONFIG) pattern --corner tt --at amp=$(AMP) --at mi=$(MI) \
-	        --out build/phase/lead_{} > build/phase/lead_{}.txt 2>&1' || true
+	for setting in $(PHASE_SETTINGS); do for lead in $(PHASES); do echo $$setting $$lead; done; done | \
+	    xargs -P $(PHASE_JOBS) -L 1 sh -c 'corner=$${0%%:*}; rest=$${0#*:}; amp=$${rest%%:*}; mi=$${rest#*:}; \
+	        VIODEMOD_EDGE_LEAD_US=$$1 signoff sim $(CONFIG) pattern --corner $$corner --at amp=$$amp --at mi=$$mi \
+	            --out build/phase/$$corner.$$amp.$$mi.lead_$$1 > build/phase/$$corner.$$amp.$$mi.lead_$$1.txt 2>&1' || true
 	$(MAKE) --no-print-directory phase_table
 
 phase_table:
-	@status=0; for lead in $(PHASES); do \
-	    log=build/phase/lead_$$lead.txt; \
-	    errors=$$(sed -n 's/.*bit_errors *= *\([0-9][0-9]*\).*/\1/p' $$log 2>/dev/null | head -1); \
-	    eye=$$(sed -n 's/.*eye_mv *= *\(-\{0,1\}[0-9][0-9.]*\).*/\1/p' $$log 2>/dev/null | head -1); \
-	    if [ -z "$$errors" ] || [ -z "$$eye" ]; then \
-	        echo "edge lead $$lead us: no figures, see $$log"; status=1; \
-	    else \
-	        echo "edge lead $$lead us: bit_errors = $$errors, eye_mv = $$eye"; \
-	    fi; \
+	@status=0; for setting in $(PHASE_SETTINGS); do \
+	    name=$$(echo $$setting | tr : .); \
+	    for lead in $(PHASES); do \
+	        log=build/phase/$$name.lead_$$lead.txt; \
+	        errors=$$(sed -n 's/.*bit_errors *= *\([0-9][0-9]*\).*/\1/p' $$log 2>/dev/null | head -1); \
+	        eye=$$(sed -n 's/.*eye_mv *= *\(-\{0,1\}[0-9][0-9.]*\).*/\1/p' $$log 2>/dev/null | head -1); \
+	        kept=$$(sed -n 's/.*kept_decision_us *= *\(-\{0,1\}[0-9][0-9.]*\).*/\1/p' $$log 2>/dev/null | head -1); \
+	        if [ -z "$$errors" ] || [ -z "$$eye" ]; then \
+	            echo "$$setting edge lead $$lead us: no figures, see $$log"; status=1; \
+	        else \
+	            echo "$$setting edge lead $$lead us: bit_errors = $$errors, eye_mv = $$eye, kept_decision_us = $$kept"; \
+	        fi; \
+	    done; \
 	done; exit $$status
 
-# Two short margin records (samples 1 and 2, ss_cold, 3% MI, five bits) at the benches' reltol and
-# at a tenth of it. The tolerance holds when the kept decisions move by less than 1 mV.
-TOLERANCE_RUN = VIODEMOD_MARGIN_BITS=5 signoff sim $(CONFIG) margin --corner ss_cold --at amp=0.2 --at mi=0.03 --samples 2 -j 2
+# Two short margin records (samples 1 and 2, ss_cold, 3% MI, six bits, which hold a fall and a
+# rise) at the benches' reltol and at a tenth of it. The tolerance holds when the kept decisions
+# move by less than 1 mV.
+TOLERANCE_RUN = VIODEMOD_MARGIN_BITS=6 signoff sim $(CONFIG) margin --corner ss_cold --at amp=0.2 --at mi=0.03 --samples 2 -j 2
 tolerance: venv rtl
 	rm -rf build/tolerance
 	$(TOLERANCE_RUN) --out build/tolerance/bench

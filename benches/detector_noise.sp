@@ -7,14 +7,18 @@
 
 * SUPPLY AND IDLE INPUTS
 vdd vdd 0 {vdd}
-vclk clk 0 0
+* comparator preamp: both sides reset, side r steered
+vclkr clkr 0 0
+vclkf clkf 0 0
+vsteerr steerr 0 {vdd}
+vsteerf steerf 0 0
 vrfp rfp 0 dc 0 ac 1
 rrfn rfn 0 1k
 
 * DUT
 xdetector vdd 0 rfp rfn vavg venv ibias envelope_detector
 xfilter 0 venv vavg averaging_filter
-xpreamp vdd 0 clk ibias vavg venv outp outn comparator_preamp
+xpreamp vdd 0 clkr clkf steerr steerf ibias vavg venv outpr outnr outpf outnf comparator_preamp
 
 .control
 set num_threads=1

@@ -14,12 +14,12 @@ from viodemod import measure, pattern, spice, tolerance, waveform, wholecircuit 
 
 FIRST_CLOCK = 2  # two decisions before the pattern, the second one for the kick
 SETTLE_FROM = 2e-6
-VECTORS = ["v(rfp)", "v(rfn)", "v(xdut.venv)", "v(xdut.vavg)", "v(q)"]
+VECTORS = ["v(rfp)", "v(rfn)", "v(xdut.venv)", "v(xdut.vavg)", "v(qr)", "v(qf)"]
 WRDATA = """let rf = v(rfp) - v(rfn)
 let venv = v(xdut.venv)
 let vavg = v(xdut.vavg)
-wrdata margin.txt rf venv vavg v(q)"""
-COLUMNS = ["rf", "venv", "vavg", "v(q)"]
+wrdata margin.txt rf venv vavg v(qr) v(qf)"""
+COLUMNS = ["rf", "venv", "vavg", "v(qr)", "v(qf)"]
 
 
 def main():
@@ -41,21 +41,24 @@ def main():
     text = wholecircuit.deck(env, "margin bench, one mismatch sample", amplitude, envelope, stop,
                              VECTORS, WRDATA, trim=True)
     log = spice.run(text, "margin", folder)
-    found = waveform.parse_values(log, ["comparator_offset_mv", "trim_span_mv", "settle_gap_mv"])
-    if abs(found["comparator_offset_mv"]) >= found["trim_span_mv"] / 2 * 0.99:
+    trials = [f"comparator_offset_{trial}_mv" for trial in wholecircuit.TRIM_TRIALS]
+    found = waveform.parse_values(log, trials + ["trim_span_mv", "settle_gap_mv"])
+    if max(abs(found[name]) for name in trials) >= found["trim_span_mv"] / 2 * 0.99:
         raise SystemExit("margin: comparator offset at the end of the trim span")
     time, wave = waveform.read_wrdata(folder / "margin.txt", COLUMNS)
     half = vdd / 2
 
     # EYE AT THE KEPT DECISIONS
-    offset = measure.kept_decision_offset(time, wave["v(q)"], bits, starts, lead,
-                                          pattern.CLOCK_PERIOD, half)
+    offset = measure.kept_decision_offset(time, wave["v(qr)"], wave["v(qf)"], bits, starts,
+                                          wholecircuit.FIRST_RISE, pattern.CLOCK_PERIOD, half)
     decisions = np.asarray(starts) + offset
     differences = measure.sample_at(time, wave["vavg"] - wave["venv"], decisions)
     eye = measure.eye_opening(differences, bits)
     tolerance.write_decisions(folder / tolerance.DECISIONS, decisions, bits, differences)
-    # The trim holds vavg - venv at trim minus the leakage gap.
-    comparator = (found["comparator_offset_mv"] - found["settle_gap_mv"]) * 1e-3
+    # The logic may keep either side, and either follows a 0 or a 1, so the largest offset is judged.
+    offsets = {trial: found[f"comparator_offset_{trial}_mv"] * 1e-3 for trial in wholecircuit.TRIM_TRIALS}
+    comparator = max(offsets.values(), key=abs)
+    memory = max(abs(offsets[f"{side}_one"] - offsets[f"{side}_zero"]) for side in "rf")
 
     # KICK AND SETTLING
     second_edge = wholecircuit.FIRST_RISE + pattern.CLOCK_PERIOD
@@ -67,6 +70,9 @@ def main():
     print(f"eye_mv = {eye.eye * 1e3:.3f}")
     print(f"eye_center_mv = {eye.centre * 1e3:.3f}")
     print(f"comparator_offset_mv = {comparator * 1e3:.3f}")
+    for trial, value in offsets.items():
+        print(f"comparator_offset_{trial}_mv = {value * 1e3:.3f}")
+    print(f"comparator_memory_mv = {memory * 1e3:.3f}")
     print(f"kick_mv = {kick_v * 1e3:.3f}")
     print(f"settle_residual_mv = {residual * 1e3:.3f}")
     print(f"kept_decision_us = {offset * 1e6:.2f}")

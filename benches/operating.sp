@@ -6,12 +6,16 @@
 .include analog/comparator_preamp.spice
 
 vdd vdd 0 {vdd}
-vclk clk 0 0
+* comparator preamp: both sides reset, side r steered
+vclkr clkr 0 0
+vclkf clkf 0 0
+vsteerr steerr 0 {vdd}
+vsteerf steerf 0 0
 rrfp rfp 0 10meg
 rrfn rfn 0 10meg
 xdetector vdd 0 rfp rfn vavg venv ibias envelope_detector
 xfilter 0 venv vavg averaging_filter
-xpreamp vdd 0 clk ibias vavg venv outp outn comparator_preamp
+xpreamp vdd 0 clkr clkf steerr steerf ibias vavg venv outpr outnr outpf outnf comparator_preamp
 * small-signal probe of the venv node, which the loop holds only below a few hertz
 iprobe 0 venv dc 0 ac 1
 

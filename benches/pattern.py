@@ -12,18 +12,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from viodemod import logic_current, measure, pattern, spice, waveform, wholecircuit  # noqa: E402
 
 SETTLE_FROM = 2e-6  # the tank has built up; the residual is taken from here to the preamble
-# The logic strobes a bit 5 us after its end, with the decision taken 5 us before the strobe.
-LATENCY = 5e-6
-DECISION_BEFORE_STROBE = 5e-6
+# valid rises 5 us after a kept decision of side r and 10 us after one of side f, as the RTL
+# states. The kept decision lies 10 to 20 us after its bit's start, so strobes are matched to
+# bits by their decision, looked for 15 us after the bit's start.
+DECISION_BEFORE_STROBE = {"r": 5e-6, "f": 10e-6}
+DECISION_AFTER_START = 15e-6
+HOLD_READ = 1e-6
 RTL_VVP = spice.ROOT / "build" / "rtl" / "bit_recovery.vvp"
 GATE_NETLIST = spice.ROOT / "build" / "rtl" / "bit_recovery_synth.spice"
-VECTORS = ["v(rfp)", "v(rfn)", "v(xdut.venv)", "v(xdut.vavg)", "v(clk)", "v(q)", "v(valid)", "v(data)", "i(vdd)"]
+VECTORS = ["v(rfp)", "v(rfn)", "v(xdut.venv)", "v(xdut.vavg)", "v(qr)", "v(qf)", "v(valid)", "v(data)",
+           "v(hold_r)", "v(hold_f)", "i(vdd)"]
 WRDATA = """let rf = v(rfp) - v(rfn)
 let venv = v(xdut.venv)
 let vavg = v(xdut.vavg)
 let supply = -i(vdd)
-wrdata pattern.txt rf venv vavg v(clk) v(q) v(valid) v(data) supply"""
-COLUMNS = ["rf", "venv", "vavg", "v(clk)", "v(q)", "v(valid)", "v(data)", "supply"]
+wrdata pattern.txt rf venv vavg v(qr) v(qf) v(valid) v(data) v(hold_r) v(hold_f) supply"""
+COLUMNS = ["rf", "venv", "vavg", "v(qr)", "v(qf)", "v(valid)", "v(data)", "v(hold_r)", "v(hold_f)", "supply"]
 
 
 def environment():
@@ -52,7 +56,7 @@ def main():
     counted = len(pattern.PREAMBLE)
     pattern_start = starts[counted]
     pattern_end = starts[-1] + pattern.BIT_PERIOD
-    stop = pattern_end + LATENCY + pattern.BIT_PERIOD / 2 + 2e-6
+    stop = pattern_end + DECISION_AFTER_START + max(DECISION_BEFORE_STROBE.values()) + 6e-6
 
     # SIMULATION
     high, low = pattern.levels(1.0, mi)
@@ -66,12 +70,20 @@ def main():
     half = vdd / 2
 
     # BITS
+    # After lock the side that is not read is held for the clock after the kept decision, so a
+    # strobe's side is the one whose hold is low just before the strobe.
     strobes, data = measure.strobed_data(time, wave["v(valid)"], wave["v(data)"], half)
-    errors = measure.bit_errors(strobes, data, bits, starts, pattern.BIT_PERIOD, LATENCY, skip=counted)
+    held_f = measure.sample_at(time, wave["v(hold_f)"], strobes - HOLD_READ) > half
+    held_r = measure.sample_at(time, wave["v(hold_r)"], strobes - HOLD_READ) > half
+    if np.any(held_f == held_r):
+        raise SystemExit("pattern: a valid strobe with both sides held or neither")
+    decisions = strobes - np.where(held_f, DECISION_BEFORE_STROBE["r"], DECISION_BEFORE_STROBE["f"])
+    latency = DECISION_AFTER_START - pattern.BIT_PERIOD
+    errors = measure.bit_errors(decisions, data, bits, starts, pattern.BIT_PERIOD, latency, skip=counted)
 
     # EYE AT THE KEPT DECISIONS
-    kept = strobes[measure.match_strobes(strobes, starts[counted:], pattern.BIT_PERIOD, LATENCY)]
-    difference = measure.sample_at(time, wave["vavg"] - wave["venv"], kept - DECISION_BEFORE_STROBE)
+    kept = decisions[measure.match_strobes(decisions, starts[counted:], pattern.BIT_PERIOD, latency)]
+    difference = measure.sample_at(time, wave["vavg"] - wave["venv"], kept)
     eye = measure.eye_opening(difference, bits[counted:])
 
     # CARRIER AT THE PINS
@@ -82,12 +94,17 @@ def main():
     residual = (measure.settled_level(time, wave["venv"], wave["vavg"], SETTLE_FROM, starts[0])
                 - found["settle_gap_mv"] * 1e-3)
     analog = measure.average_current(time, wave["supply"], pattern_start, pattern_end)
-    q_edges = np.sort(np.concatenate([measure.crossings(time, wave["v(q)"], half, edge)
-                                      for edge in ("rising", "falling")]))
+    # the gate netlist sees the same decisions, so it locks as the RTL did
+    edges = {name: np.sort(np.concatenate([measure.crossings(time, wave[f"v({name})"], half, edge)
+                                           for edge in ("rising", "falling")]))
+             for name in logic_current.DECISIONS}
+    initial = {name: int(wave[f"v({name})"][0] > half) for name in logic_current.DECISIONS}
     logic = logic_current.simulate_logic(
-        GATE_NETLIST, pattern.CLOCK_PERIOD, q_edges, wholecircuit.RESET_RELEASE, pattern_end,
+        GATE_NETLIST, pattern.CLOCK_PERIOD, edges, wholecircuit.RESET_RELEASE, pattern_end,
         vdd=vdd, header=env["header"], workdir=folder / "logic", first_rise=wholecircuit.FIRST_RISE,
-        q_initial=int(wave["v(q)"][0] > half), measure_from=pattern_start)
+        initial=initial, measure_from=pattern_start)
+    if not logic["locked"]:
+        raise SystemExit("pattern: the gate netlist did not end locked")
 
     print(f"bit_errors = {errors}")
     print(f"analog_current_na = {analog * 1e9:.4f}")
@@ -99,6 +116,7 @@ def main():
     print(f"eye_center_mv = {eye.centre * 1e3:.3f}")
     print(f"gain_mv_per_pct = {measure.gain_per_pct(eye.eye, carrier.mi) * 1e3:.3f}")
     print(f"settle_residual_mv = {residual * 1e3:.3f}")
+    print(f"kept_decision_us = {np.median(kept - starts[counted:]) * 1e6:.2f}")
     print(f"start_level_v = {found['settle_base_v'] + found['settle_offset_mv'] * 1e-3:.6f}")
     print(f"reltol = {wholecircuit.reltol():g}")
     print(f"trtol = {wholecircuit.TRTOL:g}")

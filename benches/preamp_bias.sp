@@ -4,12 +4,16 @@
 .include analog/comparator_preamp.spice
 
 vdd vdd 0 {vdd}
-vclk clk 0 0
+* both sides reset, side r steered
+vclkr clkr 0 0
+vclkf clkf 0 0
+vsteerr steerr 0 {vdd}
+vsteerf steerf 0 0
 vinp inp 0 {vdd-0.45}
 vinn inn 0 {vdd-0.45}
 * the detector's mirror gives 2.0 to 2.5 nA over the corners
 iibias vdd ibias 2.2n
-xpreamp vdd 0 clk ibias inp inn outp outn comparator_preamp
+xpreamp vdd 0 clkr clkf steerr steerf ibias inp inn outpr outnr outpf outnf comparator_preamp
 
 .control
 set num_threads=1

@@ -8,7 +8,11 @@
 
 * SUPPLY AND IDLE INPUTS
 vdd vdd 0 {vdd}
-vclk clk 0 0
+* comparator preamp: both sides reset, side r steered
+vclkr clkr 0 0
+vclkf clkf 0 0
+vsteerr steerr 0 {vdd}
+vsteerf steerf 0 0
 rrfp rfp 0 10meg
 rrfn rfn 0 10meg
 
@@ -16,7 +20,7 @@ rrfn rfn 0 10meg
 * gate side is x, filter side is y; vi and ii are the two injections
 xdet vdd 0 rfp rfn x venv ibias envelope_detector
 xfilt 0 venv y averaging_filter
-xpre vdd 0 clk ibias y venv outp outn comparator_preamp
+xpre vdd 0 clkr clkf steerr steerf ibias y venv outpr outnr outpf outnf comparator_preamp
 vi x y dc 0 ac {1-inject}
 ii 0 x dc 0 ac {inject}
 

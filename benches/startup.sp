@@ -21,7 +21,8 @@ ctune_n rfn 0 207.9p
 rbias_p rfp 0 10meg
 rbias_n rfn 0 10meg
 
-xdut vdd 0 rfp rfn clk q demodulator
+* holds low: both sides decide
+xdut vdd 0 rfp rfn clk 0 0 qr qf demodulator
 
 .control
 set num_threads=1

@@ -29,8 +29,8 @@ export SLOW_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5 5 55 55
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 5 5 85 85
 export PLACE_DENSITY = 0.5
 
 # TIMING REPAIR

@@ -19,13 +19,17 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # PORT BUDGETS
-# The comparator's latch fires during the high phase and holds q until the next rising edge,
-# so q is launched by the rising edge and may settle up to 2 us after it.
+# Each comparator latch fires on its own clock edge and holds its decision for a whole clock,
+# so qr is launched by the rising edge and qf by the falling edge. Each settles 0.5 to 2 us
+# after its edge. qf is read on the falling edge that fires latch f again, so its hold check
+# rests on that 0.5 us.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 2000 [get_ports q]
-set_input_delay {*}$outside -min 0 [get_ports q]
-set_output_delay {*}$outside -max 2000 [get_ports {data valid locked}]
-set_output_delay {*}$outside -min 0 [get_ports {data valid locked}]
+set_input_delay {*}$outside -max 2000 [get_ports qr]
+set_input_delay {*}$outside -min 500 [get_ports qr]
+set_input_delay {*}$outside -clock_fall -max 2000 [get_ports qf]
+set_input_delay {*}$outside -clock_fall -min 500 [get_ports qf]
+set_output_delay {*}$outside -max 2000 [get_ports {data valid locked hold_r hold_f}]
+set_output_delay {*}$outside -min 0 [get_ports {data valid locked hold_r hold_f}]
 
 # ASYNCHRONOUS RESET
 # rst_n clears the reset synchroniser at any time and its release is resynchronised inside,

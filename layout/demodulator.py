@@ -850,29 +850,44 @@ COMPARATOR_OUTN = 14.1  # preamp outn, latch inn
 COMPARATOR_OUTP = 14.8  # preamp outp, latch inp
 COMPARATOR_CLOCK = (15.855, 16.085)  # met1 clk where the two cells meet
 
+PREAMP_WIDTH = 60.0
+PREAMP_CASCODE = (0.42, 0.5)  # w, l of XMc1r, XMc2r, XMc1f, XMc2f
+PREAMP_BLOCK = 7.0     # each side's cascodes, centre from the middle
+PREAMP_RESETS = 7.0    # each side's resets, centre from its edge
+PREAMP_CLOCK = 0.35    # clock riser from the edge
+PREAMP_STEER = 2.1     # steering riser from the edge
+PREAMP_INPUTS = 0.8    # inp and inn risers, either side of the middle
+
 
 def comparator_preamp(library):
     cell = gdstk.Cell("comparator_preamp")
-    width, height = 57.0, COMPARATOR_HEIGHT
+    width, height = PREAMP_WIDTH, COMPARATOR_HEIGHT
     middle = width / 2
     nfet, pfet = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    cascode_w, cascode_l = PREAMP_CASCODE
     devices = generate({
         "comparator_preamp_tail": (nfet, {"w": 6, "l": 10, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
         "comparator_preamp_mirror": (nfet, {"w": 6.2, "l": 10, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
         "comparator_preamp_input": (nfet, {"w": 1, "l": 8, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
-        "comparator_preamp_cascode": (nfet, {"w": 1, "l": 1, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
+        "comparator_preamp_cascode": (nfet, {"w": cascode_w, "l": cascode_l, "nf": 1, "guard": 0, "topc": 1, "botc": 0}),
         "comparator_preamp_reset": (pfet, {"w": 0.42, "l": 0.15, "nf": 1, "guard": 0, "topc": 0, "botc": 1}),
     })
     comparator_straps(cell, width, height)
 
-    # vss rails under and over the input pair, tied to the bottom strap at the right edge
-    for bottom in (8.2, 11.4):
-        rect(cell, "met1", 0.4, bottom, width - 0.4, bottom + 0.6)
-        comparator_tap(cell, 0.6, bottom + 0.05, width - 0.6, bottom + 0.55, "psdm")
-    rect(cell, "met1", width - 0.9, 0, width - 0.4, 12.0)
+    # RAILS
+    # Columns at both ends tie the two rails and the vss line over the x buses to the bottom strap.
+    vss_line = (13.3, 13.55)
+    columns = (2.3, width - 2.6)
+    for x in columns:
+        rect(cell, "met1", x, 0, x + 0.3, vss_line[1])
+    for bottom, top in ((8.2, 8.8), (11.3, 11.8)):
+        rect(cell, "met1", columns[0], bottom, columns[1] + 0.3, top)
+        comparator_tap(cell, 0.6, bottom + 0.05, width - 0.6, top - 0.05, "psdm")
+    rect(cell, "met1", columns[0], vss_line[0], columns[1] + 0.3, vss_line[1])
 
     # TAIL MIRROR
-    # XMt is four fingers of w=6 around XMb, all with the source on the left.
+    # XMt is four fingers of w=6 around XMb, each with its source toward the nearer end, so
+    # that the steering risers there face vss rather than the pair's tail node.
     pitch = 10.92
     first = middle - 2 * pitch
     tail = []
@@ -884,21 +899,30 @@ def comparator_preamp(library):
             tail.append(comparator_device(cell, devices["comparator_preamp_tail"], x, 4.4))
     row = tail[:2] + [mirror] + tail[2:]
     rect(cell, "nsdm", first - 5.415, 1.07, first + 4 * pitch + 5.415, 7.53)
-    for device in row:
-        strip = device["left"]
+    outward = ["left", "left", "left", "right", "right"]
+    for device, side in zip(row, outward):
+        strip = device[side]
         rect(cell, "met1", strip[0], 0.5, strip[2], strip[3])
     gate = mirror["top"]
-    rect(cell, "met1", 0, gate[1], row[-1]["top"][2], gate[3])
-    pin(cell, "met1", 0, gate[1], 1.0, gate[3], "ibias")
+    rect(cell, "met1", row[0]["top"][0], gate[1], row[-1]["top"][2], gate[3])
     strip = mirror["right"]
     rect(cell, "met1", gate[2] - 0.3, strip[3] - 0.3, strip[2], gate[3])
     drains = []
-    for device in tail:
-        strip = device["right"]
+    for device, side in zip(row, outward):
+        if device is mirror:
+            continue
+        strip = device["right" if side == "left" else "left"]
         comparator_strip_via(cell, strip)
         x, y = comparator_center(strip)
         wire(cell, "met2", [(x, y), (x, 8.5)], 0.32)
         drains.append(x)
+
+    # ibias leaves down the diode's drain
+    x, _ = comparator_center(mirror["right"])
+    y = (gate[1] + gate[3]) / 2
+    via(cell, x, y, x, y, "met1", "met2")
+    wire(cell, "met2", [(x, y), (x, 0.3)], 0.32)
+    pin(cell, "met2", x - 0.16, 0, x + 0.16, 0.6, "ibias")
 
     # INPUT PAIR
     # ABBA in w=1 fingers between dummies, mirrored about the middle
@@ -927,84 +951,129 @@ def comparator_preamp(library):
         else:
             rect(cell, "met1", gate[2] - 0.3, strip[3] - 0.2, strip[2], gate[3])
 
-    # inn joins the centre fingers and leaves on met3
+    # inn joins the centre fingers, inp the outer ones over the inn bar
     gate = b1["top"]
     rect(cell, "met1", gate[0], gate[1], b2["top"][2], gate[3])
-    x, y = comparator_center(gate)
-    via(cell, x, y, x, y, "met1", "met3")
-    wire(cell, "met3", [(x, y), (0.2, y)], 0.4)
-    pin(cell, "met3", 0, y - 0.2, 1.0, y + 0.2, "inn")
-
-    # inp joins the outer fingers over the inn bar
+    inn_y = (gate[1] + gate[3]) / 2
     for device in (a1, a2):
         x, _ = comparator_center(device["top"])
         rect(cell, "met1", x - 0.5, device["top"][1], x + 0.5, 11.05)
-    rect(cell, "met1", 0, 10.75, comparator_center(a2["top"])[0] + 0.5, 11.05)
-    pin(cell, "met1", 0, 10.75, 1.0, 11.05, "inp")
+    rect(cell, "met1", comparator_center(a1["top"])[0] - 0.5, 10.75, comparator_center(a2["top"])[0] + 0.5, 11.05)
 
-    # CASCODES AND RESETS
-    cascode_left = comparator_device(cell, devices["comparator_preamp_cascode"], middle - 1.6, 14.5)
-    cascode_right = comparator_device(cell, devices["comparator_preamp_cascode"], middle + 1.6, 14.5)
-    reset_y = 16.5
-    reset_left = comparator_device(cell, devices["comparator_preamp_reset"], middle - 2.025, reset_y)
-    reset_right = comparator_device(cell, devices["comparator_preamp_reset"], middle + 2.025, reset_y)
-    rect(cell, "nwell", 0, 15.45, width, height)
+    # both leave through the bottom edge on met3, either side of the middle
+    for net, x, y in (("inn", middle - PREAMP_INPUTS, inn_y), ("inp", middle + PREAMP_INPUTS, 10.9)):
+        via(cell, x, y, x, y, "met1", "met3")
+        wire(cell, "met3", [(x, y), (x, 0.3)], 0.4)
+        pin(cell, "met3", x - 0.2, 0, x + 0.2, 0.6, net)
+
+    # SIDES
+    # Side r sits right of the middle and side f is its mirror image. Each side has its two
+    # cascodes near the middle, on the x buses, and its two resets near its edge, where its
+    # clock stays. Output tracks run from the cascodes to the edge between two shields.
+    cascode = devices["comparator_preamp_cascode"]
+    (x0, y0), (x1, y1) = shapes(cascode, "diff")[0]
+    cascode_top = 16.4
+    if cascode_top - (y1 - y0) < 15.3:
+        sys.exit(f"layout: comparator_preamp cascodes of w={cascode_w} do not fit between the shield and the vdd strap")
+    cascode_y = cascode_top - (y1 - y0) / 2
+    (right, _), (right_end, _) = shapes(cascode, "met1")[-1]
+    strip_offset = (right + right_end - x0 - x1) / 2
+    cascode_offset = strip_offset + 0.955
+    reset_offset, reset_y = 2.025, 16.5
+    contact_y = cascode_top - (y1 - y0) + 0.25
+    levels = {"x1": 12.25, "x2": 12.85}
+    track = {"n": COMPARATOR_OUTN, "p": COMPARATOR_OUTP}
+    clock_y = sum(COMPARATOR_CLOCK) / 2
+    cascode_sources = {"x1": [], "x2": []}
+
+    for side, sign in (("r", 1), ("f", -1)):
+        def at(offset):
+            return middle + sign * offset
+
+        def edge(offset):
+            return middle + sign * (middle - offset)
+
+        near, far = ("left", "right") if sign > 0 else ("right", "left")
+        block, resets = at(PREAMP_BLOCK), edge(PREAMP_RESETS)
+        clock_start = resets - sign * (reset_offset + 0.22 + 1.5)
+        cascode_n = comparator_device(cell, cascode, block - sign * cascode_offset, cascode_y)
+        cascode_p = comparator_device(cell, cascode, block + sign * cascode_offset, cascode_y)
+        reset_n = comparator_device(cell, devices["comparator_preamp_reset"], resets - sign * reset_offset, reset_y)
+        reset_p = comparator_device(cell, devices["comparator_preamp_reset"], resets + sign * reset_offset, reset_y)
+        rect(cell, "nwell", resets - 2.8, 15.45, resets + 2.8, height)
+        cascode_sources["x1"].append(cascode_n[far])
+        cascode_sources["x2"].append(cascode_p[near])
+
+        # output tracks between a vss shield below and a vdd shield above
+        start = comparator_center(cascode_n[near])[0] - sign * 0.355
+        for name in ("n", "p"):
+            net = f"out{name}{side}"
+            rect(cell, "met3", start, track[name] - 0.2, edge(0), track[name] + 0.2)
+            pin(cell, "met3", edge(1.0), track[name] - 0.2, edge(0), track[name] + 0.2, net)
+        rect(cell, "met3", start, 13.2, edge(0.4), 13.6)
+        rect(cell, "met3", start, 15.3, edge(0.4), 17.1)
+        tie = (comparator_center(cascode_p[far])[0] + sign * 0.355 + clock_start) / 2
+        via(cell, tie, 13.4, tie, 13.4, "met1", "met3")
+        via(cell, tie, 15.5, tie, 15.5, "met1", "met3")
+        rect(cell, "met1", tie - 0.15, 15.5, tie + 0.15, height - 0.5)
+
+        # drains of both outputs on risers of one shape, each crossing the other's track once
+        for name, device, y in (("n", cascode_n, contact_y), ("p", cascode_p, contact_y),
+                                ("n", reset_n, reset_y), ("p", reset_p, reset_y)):
+            x, _ = comparator_center(device[near if name == "n" else far])
+            via(cell, x, y, x, y, "met1", "met2")
+            wire(cell, "met2", [(x, COMPARATOR_OUTN), (x, y)], 0.32)
+            via(cell, x, track[name], x, track[name], "met2", "met3")
+        for device in (reset_n, reset_p):
+            strip = device[far if device is reset_n else near]
+            rect(cell, "met1", strip[0], strip[1], strip[2], height - 0.5)
+
+        # vdd riser between outp's reset drain and the clock risers
+        # Without it the steering riser, 2.3 um from that drain, couples 0.06 fF more to outp than to outn.
+        x = (comparator_center(reset_p[far])[0] + edge(PREAMP_STEER)) / 2
+        via(cell, x, 17.15, x, 17.15, "met1", "met2")
+        wire(cell, "met2", [(x, 13.0), (x, 17.15)], 0.32)
+
+        # steering gates: one bar, up the middle of the pair to a met2 run over the vdd strap
+        gates = (cascode_n["top"], cascode_p["top"])
+        y = (gates[0][1] + gates[0][3]) / 2
+        rect(cell, "met1", min(g[0] for g in gates), gates[0][1], max(g[2] for g in gates), gates[0][3])
+        via(cell, block, y, block, y, "met1", "met2")
+        x = edge(PREAMP_STEER)
+        wire(cell, "met2", [(block, y), (block, 17.7), (x, 17.7), (x, 0.3)], 0.32)
+        wire(cell, "met2", [(block, 17.7), (block - sign * (cascode_offset + strip_offset + 0.45), 17.7)], 0.32)
+        pin(cell, "met2", x - 0.16, 0, x + 0.16, 0.6, f"steer{side}")
+
+        # reset clock along the reset gates to the edge, where the latch's clk meets it
+        # It starts 1.5 um past the outn riser so that both outputs see it pass on either side.
+        rect(cell, "met1", clock_start, COMPARATOR_CLOCK[0], edge(0), COMPARATOR_CLOCK[1])
+        x = edge(PREAMP_CLOCK)
+        via(cell, x, clock_y, x, clock_y, "met1", "met2")
+        wire(cell, "met2", [(x, clock_y), (x, 0.3)], 0.32)
+        pin(cell, "met2", x - 0.16, 0, x + 0.16, 0.6, f"clk{side}")
+    rect(cell, "nwell", 0, 16.75, width, height)
 
     # CASCODE SOURCES
-    # x1 and x2 run on buses of one span between the lower vss rail and a vss line, so that clk,
-    # which kicks a cascode source hard, reaches neither of them.
+    # x1 and x2 run on buses of one span inside a vss ring (the upper rail, the vss line and two
+    # ties), so that no clock reaches them.
     fingers = {"x1": [a1["right"], a2["left"]], "x2": [b1["left"], b2["right"]]}
-    columns = [comparator_center(strip)[0] for strips in fingers.values() for strip in strips]
-    low, high = min(columns) - 0.2, max(columns) + 0.2
-    for net, level, cascode in (("x1", 12.45, cascode_left["right"]), ("x2", 13.05, cascode_right["left"])):
+    taps = [comparator_center(strip)[0] for strips in list(fingers.values()) + list(cascode_sources.values())
+            for strip in strips]
+    low, high = min(taps) - 0.2, max(taps) + 0.2
+    for x in (low - 0.6, high + 0.3):
+        rect(cell, "met1", x, 11.3, x + 0.3, vss_line[1])
+    for net, level in levels.items():
         rect(cell, "met1", low, level - 0.15, high, level + 0.15)
-        comparator_strip_via(cell, cascode, 0.35)
-        for strip in fingers[net] + [cascode]:
-            if strip is not cascode:
-                comparator_strip_via(cell, strip)
+        for strip in fingers[net]:
+            comparator_strip_via(cell, strip)
             x, y = comparator_center(strip)
             wire(cell, "met2", [(x, y), (x, level)], 0.32)
             via(cell, x, level, x, level, "met1", "met2")
-    rect(cell, "met1", low - 0.2, 13.5, width - 0.4, 13.8)
-
-    # cascode gates on vdd
-    gate = cascode_left["top"]
-    rect(cell, "met1", gate[0], gate[1], cascode_right["top"][2], gate[3])
-    y = (gate[1] + gate[3]) / 2
-    via(cell, middle, y, middle, y, "met1", "met2")
-    wire(cell, "met2", [(middle, y), (middle, height - 0.5)], 0.32)
-    via(cell, middle, height - 0.5, middle, height - 0.5, "met1", "met2")
-    for strip in (reset_left["right"], reset_right["left"]):
-        rect(cell, "met1", strip[0], strip[1], strip[2], height - 0.5)
-
-    # clk to the resets only, along the vdd side
-    # It starts past outn's riser so that it crosses both outputs once.
-    gate = reset_left["bottom"]
-    rect(cell, "met1", comparator_center(reset_left["left"])[0] - 0.5, gate[1], width, gate[3])
-    pin(cell, "met1", width - 1.0, COMPARATOR_CLOCK[0], width, COMPARATOR_CLOCK[1], "clk")
-
-    # OUTPUTS
-    # Both tracks run the same length from the left cascode, so outp and outn carry equal wire.
-    start = comparator_center(cascode_left["left"])[0] - 0.3
-    for net, cascode, reset, track in (("outn", cascode_left["left"], reset_left["left"], COMPARATOR_OUTN),
-                                       ("outp", cascode_right["right"], reset_right["right"], COMPARATOR_OUTP)):
-        x, _ = comparator_center(cascode)
-        comparator_strip_via(cell, cascode, 0.35)
-        via(cell, x, reset_y, x, reset_y, "met1", "met2")
-        wire(cell, "met2", [(x, track), (x, reset_y)], 0.32)
-        via(cell, x, track, x, track, "met2", "met3")
-        rect(cell, "met3", start, track - 0.2, width, track + 0.2)
-        pin(cell, "met3", width - 1.0, track - 0.2, width, track + 0.2, net)
-
-    # vss tracks on either side keep clk off outp and give both outputs the same neighbours
-    tie = width - 0.65
-    shields = (COMPARATOR_OUTN - 0.7, COMPARATOR_OUTP + 0.7)
-    for level in shields:
-        rect(cell, "met3", start, level - 0.185, width - 0.4, level + 0.185)
-        via(cell, tie, level, tie, level, "met2", "met3")
-    rect(cell, "met1", width - 0.9, 11.4, width - 0.4, 13.8)
-    via(cell, tie, shields[0], tie, shields[0], "met1", "met2")
-    wire(cell, "met2", [(tie, shields[0]), (tie, shields[1])], 0.32)
+        for strip in cascode_sources[net]:
+            x, _ = comparator_center(strip)
+            via(cell, x, contact_y, x, contact_y, "met1", "met2")
+            wire(cell, "met2", [(x, level), (x, contact_y)], 0.32)
+            via(cell, x, level, x, level, "met1", "met2")
     return cell
 
 
@@ -1164,10 +1233,11 @@ NETS = {
     "envelope_detector": {"vdd": "vdd", "vss": "vss", "rfp": "rfp", "rfn": "rfn",
                           "vavg": "vavg", "venv": "venv", "ibias": "ibias"},
     "averaging_filter": {"vss": "vss", "venv": "venv", "vavg": "vavg"},
-    "comparator_preamp": {"vdd": "vdd", "vss": "vss", "clk": "clki", "ibias": "ibias",
-                          "inp": "vavg", "inn": "venv", "outp": "outp", "outn": "outn"},
-    "comparator_latch": {"vdd": "vdd", "vss": "vss", "clk": "clki", "inp": "outp", "inn": "outn",
-                         "q": "q", "qb": "qb"},
+    "comparator_preamp": {"vdd": "vdd", "vss": "vss", "clkr": "clkr", "clkf": "clkf", "steerr": "steerr",
+                          "steerf": "steerf", "ibias": "ibias", "inp": "vavg", "inn": "venv",
+                          "outpr": "outpr", "outnr": "outnr", "outpf": "outpf", "outnf": "outnf"},
+    "comparator_latch": {"vdd": "vdd", "vss": "vss", "clk": "clkr", "inp": "outpr", "inn": "outnr",
+                         "q": "qr", "qb": "qrb"},
 }
 PORTS = ["rfp", "rfn", "q"]
 BELOW = ["vavg", "venv", "ibias"]  # buses under the row, far from the clock

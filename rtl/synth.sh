@@ -31,7 +31,7 @@ techmap -map rtl/clock_gate_map.v
 hierarchy -top bit_recovery
 synth -top bit_recovery -flatten
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+abc -liberty $liberty -dont_use *lpflow*
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 splitnets -ports

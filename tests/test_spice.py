@@ -60,3 +60,35 @@ def test_includes_leave_out_a_cell_the_netlist_holds(tmp_path):
     without = spice.includes("header.spice", top, ["analog/demodulator.spice"])
     assert "analog/demodulator.spice" not in without
     assert without.splitlines() == [".include header.spice", f".include {top}"]
+
+
+def held_levels(text, source):
+    """Times and expressions of one settled-level source's PWL."""
+    body = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE).group(1)
+    pairs = re.findall(r"(\S+) (\{[^}]*\})", body)
+    return [float(time) for time, _ in pairs], [value for _, value in pairs]
+
+
+def test_held_level_steps_at_each_trim():
+    text = spice.settle_sources("a", "b", trims=((0.0, "-20"), (12e-6, "trim_r"), (17e-6, "trim_f")))
+    times, values = held_levels(text, "vsettle_avg")
+    assert times == pytest.approx([0, 12e-6, 12.01e-6, 17e-6, 17.01e-6])
+    assert ["(-20)" in values[0], "(trim_r)" in values[2], "(trim_f)" in values[4]] == [True] * 3
+    assert values[1] == values[0] and values[3] == values[2]
+    _, env = held_levels(text, "vsettle_env")
+    assert "- (trim_r)" in env[2] and "+ (trim_r)" in values[2]
+
+
+def test_held_level_must_start_at_zero():
+    with pytest.raises(ValueError):
+        spice.settle_sources("a", "b", trims=((1e-6, "0"),))
+
+
+def test_trim_trials_follow_their_forced_decisions():
+    steps, reads = wholecircuit.trim_schedule()
+    starts = dict((value, time) for time, value in steps)
+    for trial, read in reads.items():
+        # each trial's level is held from 2 us after the edge before it to 4 us after its own
+        assert read - starts[f"trim_{trial}"] == pytest.approx(7e-6)
+    assert starts["trim_r_zero"] < starts["trim_f_zero"] < starts["20 * trim_on"] < starts["trim_r_one"]
+    assert steps[0] == (0.0, "-20 * trim_on")

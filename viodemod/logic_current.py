@@ -14,7 +14,8 @@ CELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 MODEL_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 POWER_PINS = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
-TOP_PORTS = ["clk", "rst_n", "q", "data", "valid", "locked"]
+TOP_PORTS = ["clk", "rst_n", "qr", "qf", "data", "valid", "locked", "hold_r", "hold_f"]
+DECISIONS = ("qr", "qf")
 CLOCK_INVERTER = "sky130_fd_sc_hd__clkinv_1"
 EDGE_TIME = 5e-9
 RELTOL = 1e-5
@@ -187,36 +188,63 @@ def netlist_cell_types(netlist_path):
 
 # STIMULUS
 
-def nominal_q_edges(bits, period=10e-6, first_rise=5e-6, lead_in_clocks=4, phase=0.5e-6,
-                    tau=3.2e-6, decision_delay=1e-6):
-    """Edge times of q for a comparator following a first-order envelope.
+def nominal_decision_edges(bits, period=10e-6, first_rise=5e-6, lead_in_clocks=4, lead=0.5e-6,
+                           tau=3.2e-6, decision_delay=1e-6, hold_from=None):
+    """Edge times of qr and qf for a core following a first-order envelope.
 
-    Data edges lie `phase` before a rising clock edge. Returns the edge list and the
-    time of the first data edge.
+    The envelope idles at the level of a 0 before the first data edge, and data edges lie
+    `lead` before a rising clock edge. Side r decides at rising edges and side f at falling
+    edges. From hold_from on, the side that bit_recovery does not keep decides only in the
+    slot just before the kept one and holds its level otherwise: the kept decision is two
+    slots after the later of the first new decisions of the last rise and the last fall
+    before hold_from. Returns {"qr": edges, "qf": edges}, both starting low, and the time of
+    the first data edge.
     """
-    first_edge = first_rise + (lead_in_clocks + 1) * period - phase
+    first_edge = first_rise + (lead_in_clocks + 1) * period - lead
     bit_period = 2.0 * period
-    edges = []
-    level = 0
-    envelope = 0.0
-    target = -1.0
-    last = first_edge
     boundaries = [first_edge + i * bit_period for i in range(len(bits) + 1)]
-    rise = first_rise
-    while rise < boundaries[-1] + period:
-        if rise >= first_edge:
-            for i, start in enumerate(boundaries[:-1]):
-                if last < start <= rise:
-                    envelope = target + (envelope - target) * math.exp(-(start - last) / tau)
-                    last = start
-                    target = 1.0 if bits[i] else -1.0
-            envelope = target + (envelope - target) * math.exp(-(rise - last) / tau)
-            last = rise
-            decision = 1 if envelope > 0.0 else 0
-            if decision != level:
-                edges.append(rise + decision_delay)
-                level = decision
-        rise += period
+
+    # One decision every half period, side r first
+    decisions = []
+    envelope = -1.0
+    target = -1.0
+    last = 0.0
+    instant = first_rise
+    while instant < boundaries[-1] + period:
+        for i, start in enumerate(boundaries[:-1]):
+            if last < start <= instant:
+                envelope = target + (envelope - target) * math.exp(-(start - last) / tau)
+                last = start
+                target = 1.0 if bits[i] else -1.0
+        envelope = target + (envelope - target) * math.exp(-(instant - last) / tau)
+        last = instant
+        decisions.append((instant, 1 if envelope > 0.0 else 0))
+        instant += period / 2.0
+
+    # Side held after lock, and the slot in four where it still decides
+    held = None
+    before_kept = None
+    if hold_from is not None:
+        first_new = {}
+        for slot in range(1, len(decisions)):
+            (instant, decision), (_, before) = decisions[slot], decisions[slot - 1]
+            if instant < hold_from and decision != before:
+                first_new[decision] = slot
+        if len(first_new) < 2:
+            raise ValueError("no rise and fall before hold_from")
+        later = first_new[1] if (first_new[0] - first_new[1]) % 4 == 3 else first_new[0]
+        held = DECISIONS[1 - later % 2]
+        before_kept = (later + 1) % 4
+
+    edges = {name: [] for name in DECISIONS}
+    levels = dict.fromkeys(DECISIONS, 0)
+    for slot, (instant, decision) in enumerate(decisions):
+        name = DECISIONS[slot % 2]
+        if name == held and instant >= hold_from and slot % 4 != before_kept:
+            continue
+        if decision != levels[name]:
+            edges[name].append(instant + decision_delay)
+            levels[name] = decision
     return edges, first_edge
 
 
@@ -226,8 +254,31 @@ def format_time(seconds):
     return f"{seconds:.9g}"
 
 
-def write_deck(path, netlist, period, q_edges, rst_release, stop, corner="tt", vdd=1.8,
-               temp=27.0, header=None, cell_file=None, first_rise=None, q_initial=0,
+def check_decisions(edges, initial, stop):
+    """Validated copies of the two decision streams and their starting levels."""
+    if not hasattr(edges, "keys") or set(edges.keys()) != set(DECISIONS):
+        raise ValueError(f"decision edges must be given for exactly {', '.join(DECISIONS)}")
+    initial = dict.fromkeys(DECISIONS, 0) if initial is None else dict(initial)
+    if not set(initial) <= set(DECISIONS):
+        raise ValueError(f"initial levels are only for {', '.join(DECISIONS)}")
+    streams = {}
+    for name in DECISIONS:
+        level = initial.get(name, 0)
+        if level not in (0, 1):
+            raise ValueError(f"initial level of {name} must be 0 or 1")
+        times = [float(t) for t in edges[name]]
+        if not all(math.isfinite(t) for t in times):
+            raise ValueError(f"{name} edges must be finite")
+        if any(b - a <= 2 * EDGE_TIME for a, b in zip(times, times[1:])):
+            raise ValueError(f"{name} edges must be increasing and at least 10 ns apart")
+        if times and (times[0] <= 0.0 or times[-1] >= stop):
+            raise ValueError(f"{name} edges must lie inside the record")
+        streams[name] = (times, level)
+    return streams
+
+
+def write_deck(path, netlist, period, edges, rst_release, stop, corner="tt", vdd=1.8,
+               temp=27.0, header=None, cell_file=None, first_rise=None, initial=None,
                measure_from=0.0, clock_buffer=True):
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
@@ -243,22 +294,20 @@ def write_deck(path, netlist, period, q_edges, rst_release, stop, corner="tt", v
         first_rise = period / 2.0
     if not 0.0 <= measure_from < stop:
         raise ValueError("measure window is empty")
-    edges = list(q_edges)
-    if any(b - a <= 2 * EDGE_TIME for a, b in zip(edges, edges[1:])):
-        raise ValueError("q edges must be increasing and at least 10 ns apart")
-    if edges and (edges[0] <= 0.0 or edges[-1] >= stop):
-        raise ValueError("q edges must lie inside the record")
+    streams = check_decisions(edges, initial, stop)
     if not 0.0 < rst_release < stop:
         raise ValueError("rst_n release must lie inside the record")
 
-    # q toggles at each listed edge, starting from q_initial
-    points = [(0.0, q_initial)]
-    level = q_initial
-    for edge in edges:
-        points.append((edge, level))
-        level = 1 - level
-        points.append((edge + EDGE_TIME, level))
-    q_pwl = " ".join(f"{format_time(t)} {v * vdd:.4g}" for t, v in points)
+    # Each decision toggles at its listed edges, starting from its initial level
+    sources = []
+    for name, (times, level) in streams.items():
+        points = [(0.0, level)]
+        for edge in times:
+            points.append((edge, level))
+            level = 1 - level
+            points.append((edge + EDGE_TIME, level))
+        pwl = " ".join(f"{format_time(t)} {v * vdd:.4g}" for t, v in points)
+        sources.append(f"v{name} {name} 0 pwl({pwl})")
 
     models = f".include {Path(header).resolve()}" if header else f".lib {MODEL_LIB} {corner}"
     clock_node = "clk_pad"
@@ -282,7 +331,7 @@ def write_deck(path, netlist, period, q_edges, rst_release, stop, corner="tt", v
         f"rclk clk_source {clock_node} {CLOCK_SOURCE_OHMS:g}",
         f"vrst rst_n 0 pwl(0 0 {format_time(rst_release)} 0 "
         f"{format_time(rst_release + EDGE_TIME)} {{vdd}})",
-        f"vq q 0 pwl({q_pwl})",
+        *sources,
     ]
     if clock_buffer:
         lines += [
@@ -291,21 +340,27 @@ def write_deck(path, netlist, period, q_edges, rst_release, stop, corner="tt", v
         ]
     else:
         lines.append(f"vclock_short {clock_node} clk 0")
+    end = format_time(stop - 2 * EDGE_TIME)
     lines += [
-        "xlogic clk rst_n q data valid locked vdd 0 bit_recovery",
+        f"xlogic {' '.join(TOP_PORTS)} vdd 0 bit_recovery",
         "",
         ".control",
         "set num_threads=1",
         f"tran {format_time(period / 100)} {format_time(stop)} 0 {format_time(period / 20)}",
         f"meas tran logic_iavg avg i(vsupply) from={format_time(measure_from)} "
         f"to={format_time(stop)}",
-        "meas tran locked_end find v(locked) at=" + format_time(stop - 2 * EDGE_TIME),
-        "print logic_iavg locked_end",
+        f"meas tran locked_end find v(locked) at={end}",
+        f"meas tran hold_r_end find v(hold_r) at={end}",
+        f"meas tran hold_f_end find v(hold_f) at={end}",
+        "print logic_iavg locked_end hold_r_end hold_f_end",
         ".endc",
         ".end",
         "",
     ]
     Path(path).write_text("\n".join(lines))
+
+
+MEASUREMENTS = ("logic_iavg", "locked_end", "hold_r_end", "hold_f_end")
 
 
 def run_deck(deck, timeout=1800):
@@ -327,7 +382,7 @@ def run_deck(deck, timeout=1800):
             raise LogicCurrentError(f"ngspice reported '{marker.strip(':')}', see {log}")
 
     values = {}
-    for name in ("logic_iavg", "locked_end"):
+    for name in MEASUREMENTS:
         match = re.search(rf"^{name}\s*=\s*(\S+)", result.stdout, re.MULTILINE)
         if match is None:
             raise LogicCurrentError(f"measurement {name} missing, see {log}")
@@ -338,13 +393,19 @@ def run_deck(deck, timeout=1800):
     return values
 
 
-def simulate_logic(netlist, period, q_edges, rst_release, stop, corner="tt", vdd=1.8,
-                   temp=27.0, header=None, workdir=None, first_rise=None, q_initial=0,
-                   measure_from=0.0, junction_areas=True, clock_buffer=True, timeout=1800):
-    """Average vdd current of the synthesised logic (nA) and whether it ends locked."""
+def simulate_logic(netlist, period, edges, rst_release, stop, corner="tt", vdd=1.8, temp=27.0,
+                   header=None, workdir=None, first_rise=None, initial=None, measure_from=0.0,
+                   junction_areas=True, clock_buffer=True, timeout=1800):
+    """Average vdd current of the synthesised logic (nA) and its state at the end.
+
+    edges maps "qr" and "qf" to the times at which each decision toggles, and initial
+    gives their levels at time 0 (both 0 when omitted). Returns current_na and the final
+    locked, hold_r and hold_f as booleans.
+    """
     netlist = Path(netlist)
     if not netlist.is_file():
         raise FileNotFoundError(f"gate netlist not found: {netlist}")
+    check_decisions(edges, initial, stop)
 
     owned = workdir is None
     workdir = Path(tempfile.mkdtemp(prefix="logic_current_")) if owned else Path(workdir)
@@ -356,19 +417,24 @@ def simulate_logic(netlist, period, q_edges, rst_release, stop, corner="tt", vdd
             types = netlist_cell_types(netlist) | {CLOCK_INVERTER}
             write_cell_subset(types, cell_file)
         deck = workdir / "logic_current.cir"
-        write_deck(deck, netlist, period, q_edges, rst_release, stop, corner=corner, vdd=vdd,
+        write_deck(deck, netlist, period, edges, rst_release, stop, corner=corner, vdd=vdd,
                    temp=temp, header=header, cell_file=cell_file, first_rise=first_rise,
-                   q_initial=q_initial, measure_from=measure_from, clock_buffer=clock_buffer)
+                   initial=initial, measure_from=measure_from, clock_buffer=clock_buffer)
         values = run_deck(deck, timeout=timeout)
     finally:
         if owned:
             shutil.rmtree(workdir, ignore_errors=True)
-    return {"current_na": -values["logic_iavg"] * 1e9, "locked": values["locked_end"] > vdd / 2}
+    return {
+        "current_na": -values["logic_iavg"] * 1e9,
+        "locked": values["locked_end"] > vdd / 2,
+        "hold_r": values["hold_r_end"] > vdd / 2,
+        "hold_f": values["hold_f_end"] > vdd / 2,
+    }
 
 
-def logic_current_na(netlist, period, q_edges, rst_release, stop, **options):
+def logic_current_na(netlist, period, edges, rst_release, stop, **options):
     """Average current drawn from vdd by the synthesised logic, in nA."""
-    return simulate_logic(netlist, period, q_edges, rst_release, stop, **options)["current_na"]
+    return simulate_logic(netlist, period, edges, rst_release, stop, **options)["current_na"]
 
 
 # COMMAND LINE
@@ -401,12 +467,15 @@ def main(argv=None):
     current = commands.add_parser("current", help="average vdd current of the gate netlist")
     current.add_argument("--netlist", required=True)
     current.add_argument("--period", default="10u")
-    current.add_argument("--q-edges", help="file or list of q edge times; default is the "
-                         "nominal record of preamble 1010 and pattern 1111 0000 1010 0110")
-    current.add_argument("--q-initial", type=int, default=0, choices=[0, 1])
+    for name in DECISIONS:
+        current.add_argument(f"--{name}-edges", help=f"file or list of {name} edge times; "
+                             "without both, the nominal record of preamble 1010 and pattern "
+                             "1111 0000 1010 0110, with the unread side held from the pattern on")
+        current.add_argument(f"--{name}-initial", type=int, default=0, choices=[0, 1])
     current.add_argument("--rst-release", default="13u")
     current.add_argument("--stop", help="end of the record")
-    current.add_argument("--measure-from", default="0")
+    current.add_argument("--measure-from", help="start of the average; for the nominal record "
+                         "the default is the first pattern bit, after lock")
     current.add_argument("--corner", default="tt", help="section of the combined model library")
     current.add_argument("--header", help="file included in place of the .lib line")
     current.add_argument("--vdd", type=float, default=1.8)
@@ -426,26 +495,36 @@ def main(argv=None):
             return 0
 
         period = parse_time(args.period)
-        edges = read_edges(args.q_edges)
-        if edges is None:
-            edges, first_edge = nominal_q_edges(RECORD_PREAMBLE + RECORD_PATTERN, period=period)
+        given = {name: read_edges(getattr(args, f"{name}_edges")) for name in DECISIONS}
+        measure_from = 0.0
+        if all(edges is None for edges in given.values()):
+            first_edge = nominal_decision_edges([], period=period)[1]
+            measure_from = first_edge + len(RECORD_PREAMBLE) * 2 * period
+            edges, _ = nominal_decision_edges(RECORD_PREAMBLE + RECORD_PATTERN, period=period,
+                                              hold_from=measure_from)
             stop = first_edge + (len(RECORD_PREAMBLE) + len(RECORD_PATTERN) + 1) * 2 * period
+        elif any(edges is None for edges in given.values()):
+            raise ValueError("--qr-edges and --qf-edges go together")
         elif args.stop is None:
-            raise ValueError("--stop is needed with --q-edges")
+            raise ValueError("--stop is needed with --qr-edges and --qf-edges")
+        else:
+            edges = given
         if args.stop is not None:
             stop = parse_time(args.stop)
+        if args.measure_from is not None:
+            measure_from = parse_time(args.measure_from)
+        initial = {name: getattr(args, f"{name}_initial") for name in DECISIONS}
         result = simulate_logic(args.netlist, period, edges, parse_time(args.rst_release), stop,
-                                 corner=args.corner, vdd=args.vdd, temp=args.temp,
-                                 header=args.header, workdir=args.workdir,
-                                 q_initial=args.q_initial,
-                                 measure_from=parse_time(args.measure_from),
-                                 junction_areas=not args.kit_cells,
-                                 clock_buffer=not args.no_clock_buffer)
+                                corner=args.corner, vdd=args.vdd, temp=args.temp,
+                                header=args.header, workdir=args.workdir, initial=initial,
+                                measure_from=measure_from, junction_areas=not args.kit_cells,
+                                clock_buffer=not args.no_clock_buffer)
     except (OSError, ValueError, LogicCurrentError) as error:
         print(f"logic_current: {error}", file=sys.stderr)
         return 1
     print(f"logic_current_na = {result['current_na']:.3f}")
-    print(f"locked = {int(result['locked'])}")
+    for name in ("locked", "hold_r", "hold_f"):
+        print(f"{name} = {int(result[name])}")
     return 0
 
 

@@ -194,28 +194,38 @@ def settled_level(time, venv, vavg, start, stop, carrier_hz=CARRIER_HZ):
 
 # DECISION PHASE AND KICK
 
-def kept_decision_offset(time, q, bits, starts, lead, period, half, settle=4e-6):
-    """Time from a bit's start to the decision that the phase rule keeps.
+def decision_times(first_rise, period, stop):
+    """Clock edges up to stop, rising (side r) and falling (side f) in turn, with their side."""
+    count = int(np.floor((stop - first_rise) / (period / 2))) + 1
+    times = first_rise + period / 2 * np.arange(count)
+    return times, np.where(np.arange(count) % 2 == 0, "r", "f")
 
-    Decisions fall `lead` and `lead + period` after each bit's start. The lead decision is
-    the first one after a data edge that already reads the new bit, taken on every edge of
-    the given bits; the kept decision follows it by a period. q is read `settle` after the
-    decision.
+
+def kept_decision_offset(time, qr, qf, bits, starts, first_rise, period, half, settle=4e-6):
+    """Time from a bit's start to the decision that bit_recovery's rule keeps.
+
+    For the first rising and the first falling transition of the bits, the first new
+    decision is the first one after the data edge that reads the new bit; qr holds the
+    decisions of rising clock edges and qf those of falling ones, each read `settle` after
+    its edge. The kept decision lies a clock after the later of the two.
     """
-    offsets = []
+    times, sides = decision_times(first_rise, period, time[-1] - settle)
+    first_new = {}
     for index in range(1, len(bits)):
-        if bits[index] == bits[index - 1]:
+        if bits[index] == bits[index - 1] or bits[index] in first_new:
             continue
-        for candidate in (lead, lead + period):
-            read = sample_at(time, q, [starts[index] + candidate + settle])[0]
+        after = np.flatnonzero(times > starts[index])[:4]
+        for position in after:
+            q = qr if sides[position] == "r" else qf
+            read = sample_at(time, q, [times[position] + settle])[0]
             if int(read > half) == bits[index]:
-                offsets.append(candidate)
+                first_new[bits[index]] = times[position] - starts[index]
                 break
         else:
-            raise ValueError(f"no decision reads bit {index}")
-    if not offsets:
-        raise ValueError("the bits have no edge")
-    return float(np.median(offsets)) + period
+            raise ValueError(f"no decision reads bit {index} within a bit of its edge")
+    if len(first_new) < 2:
+        raise ValueError("the bits need a rising and a falling transition")
+    return max(first_new.values()) + period
 
 
 def kick(time, signal, edge, fit=2e-6, window=2e-6):

@@ -155,19 +155,34 @@ set {name} = "$&{name}"
     return "\n".join(lines)
 
 
-def settle_sources(venv, vavg, base=0.0, offset=0.0, gap=0.0, trim="0"):
-    """Sources that hold venv and vavg, vavg above venv by `trim` millivolts less the gap.
+def settle_sources(venv, vavg, base=0.0, offset=0.0, gap=0.0, trims=((0.0, "0"),)):
+    """Sources that hold venv and vavg, vavg above venv by a trim in millivolts less the gap.
 
-    Bench switches connect them until settle_release: the search never lets go, and a record
-    lets go 1 us after its operating point, which therefore is the search's held state.
-    venv is held through 100 kOhm, far below the node's impedance at the envelope's rates
-    yet far above it at the carrier, so that venv keeps its carrier ripple as in the record.
+    trims lists (time, trim) steps, the first at time zero, so that one run can hold each
+    comparator decision at a trim of its own. Bench switches connect the sources until
+    settle_release: the search never lets go, and a record lets go 1 us after its operating
+    point, which therefore is the search's held state. venv is held through 100 kOhm, far
+    below the node's impedance at the envelope's rates yet far above it at the carrier, so
+    that venv keeps its carrier ripple as in the record.
     """
+    level = "settle_base + settle_offset*1e-3"
+    if not trims or trims[0][0] != 0:
+        raise ValueError("the first trim must start at time zero")
+    points = {"env": [], "avg": []}
+    for index, (time, trim) in enumerate(trims):
+        values = {"env": f"{{{level} + settle_gap*1e-3 - ({trim})*0.5e-3}}",
+                  "avg": f"{{{level} + ({trim})*0.5e-3}}"}
+        for name, value in values.items():
+            if index:
+                points[name].append(f"{time:.9g} {previous[name]}")
+            points[name].append(f"{time + (10e-9 if index else 0):.9g} {value}")
+        previous = values
+    env, avg = (" ".join(points[name]) for name in ("env", "avg"))
     return f"""
 * SETTLED-LEVEL HOLD
 .param settle_base={base:.9g} settle_offset={offset:.9g} settle_gap={gap:.9g} settle_hold=1 settle_release=1
-vsettle_env settle_env 0 {{settle_base + settle_offset*1e-3 + settle_gap*1e-3 - {trim}*0.5e-3}}
-vsettle_avg settle_avg 0 {{settle_base + settle_offset*1e-3 + {trim}*0.5e-3}}
+vsettle_env settle_env 0 pwl({env})
+vsettle_avg settle_avg 0 pwl({avg})
 vsettle_hold settle_gate 0 pwl(0 {{settle_hold}} {{settle_release}} {{settle_hold}} {{settle_release + 1e-9}} 0)
 ssettle_env settle_env {venv} settle_gate 0 settle_env_switch
 ssettle_avg settle_avg {vavg} settle_gate 0 settle_avg_switch

@@ -26,12 +26,37 @@ def reltol():
     return RELTOL * float(os.environ.get("VIODEMOD_RELTOL_SCALE", "1"))
 
 
-TRIM_STEPS = 12
+TRIM_STEPS = 9  # 0.08 mV over the span
 TRIM_SPAN_MV = 40.0
-TRIM_DECISION = 9e-6  # q read 4 us after the first rising edge
+# The latch's SR state moves the next decision's threshold by 0.3 to 0.9 mV, so each side is
+# trimmed after a decision of 0 and after one of 1, each forced by half the span. Each held
+# level starts 2 us after the decision before it and is read 4 us after its own edge.
+TRIM_TRIALS = {"r_zero": 2, "f_zero": 3, "r_one": 6, "f_one": 7}  # clock edge, counted from the first rise
+TRIM_FORCED = {0: 0, 4: 1}  # first edge of two forced decisions, and their value
 # The latch regenerates in about 10 ns. With 50 ns steps it could settle on the wrong side and
 # the trim moved by up to 3 mV; at 2 ns it agrees with 0.5 ns steps within 0.05 mV.
 TRIM_MAX_STEP = 2e-9
+TRIM_SETTLE = 2e-6
+TRIM_READ = 4e-6
+# venv is held through 100 kOhm, and with the carrier off the detector's current differs from
+# the tail's by tens of nA, so the held difference was about 4 mV and 10% off the command at
+# ss_cold. The offset is therefore the difference measured at the nodes over the integration,
+# from the last trial run.
+TRIM_WINDOW = 0.5e-6
+
+
+def trim_schedule():
+    """(time, trim) steps of the held level for one trim run, and the read time of each trial."""
+    half = pattern.CLOCK_PERIOD / 2
+    steps = []
+    for edge, value in TRIM_FORCED.items():
+        level = f"{TRIM_SPAN_MV / 2 * (1 if value else -1):g} * trim_on"
+        steps.append((0.0 if edge == 0 else FIRST_RISE + (edge - 1) * half + TRIM_SETTLE, level))
+    reads = {}
+    for trial, edge in TRIM_TRIALS.items():
+        steps.append((FIRST_RISE + (edge - 1) * half + TRIM_SETTLE, f"trim_{trial}"))
+        reads[trial] = FIRST_RISE + edge * half + TRIM_READ
+    return sorted(steps), reads
 
 
 def clock_and_supply():
@@ -118,35 +143,36 @@ tran {step:g} {stop:.9g} 0 {step:g}
 
 
 def trim_control(vdd):
-    """Comparator offset (vavg - venv at the flip) by bisection, carrier off, levels held."""
-    return f"""
-* COMPARATOR TRIM
-alterparam search_on = 1
-alterparam emf_mean = 0
-alterparam clock_on = 1
-alterparam settle_hold = 1
-alterparam settle_release = 1
-set lo = -{TRIM_SPAN_MV / 2:g}
-set hi = {TRIM_SPAN_MV / 2:g}
-repeat {TRIM_STEPS}
-let middle = ($lo + $hi) / 2
-set middle = "$&middle"
-alterparam trim = $middle
-reset
-tran 10n {TRIM_DECISION + 1e-6:.4g} 0 {TRIM_MAX_STEP:g}
-meas tran q_trim find v(q) at={TRIM_DECISION:.4g}
-let high = q_trim gt {vdd / 2:g}
-if high
-set hi = $middle
-else
-set lo = $middle
-end
-end
-let offset = ($lo + $hi) / 2
-set offset = "$&offset"
-echo comparator_offset_mv = $offset
-echo trim_span_mv = {TRIM_SPAN_MV:g}
-"""
+    """Offset of each comparator side (vavg - venv at its flip) by bisection, carrier off, levels held.
+
+    The offset printed is the measured vavg - venv, so it needs no correction for the leakage gap.
+    A record before it must save qr, qf, vavg and venv, because its save list stays in force.
+    """
+    half = TRIM_SPAN_MV / 2
+    _, reads = trim_schedule()
+    lines = ["* COMPARATOR TRIM", "alterparam trim_on = 1", "alterparam search_on = 1", "alterparam emf_mean = 0",
+             "alterparam clock_on = 1", "alterparam settle_hold = 1", "alterparam settle_release = 1"]
+    for trial in TRIM_TRIALS:
+        lines += [f"set lo_{trial} = -{half:g}", f"set hi_{trial} = {half:g}"]
+    lines.append(f"repeat {TRIM_STEPS}")
+    for trial in TRIM_TRIALS:
+        lines += [f"let middle = ($lo_{trial} + $hi_{trial}) / 2", f'set middle_{trial} = "$&middle"',
+                  f"alterparam trim_{trial} = $middle_{trial}"]
+    lines += ["reset", f"tran 10n {max(reads.values()) + 1e-6:.4g} 0 {TRIM_MAX_STEP:g}",
+              "let held = v(xdut.vavg) - v(xdut.venv)"]
+    for trial, read in reads.items():
+        edge = read - TRIM_READ
+        lines += [f"meas tran q_trial find v(q{trial[0]}) at={read:.4g}",
+                  f"meas tran held_trial avg held from={edge:.4g} to={edge + TRIM_WINDOW:.4g}",
+                  f"let error = 1000 * held_trial - $middle_{trial}", f'set error_{trial} = "$&error"',
+                  f"let high = q_trial gt {vdd / 2:g}",
+                  "if high", f"set hi_{trial} = $middle_{trial}", "else", f"set lo_{trial} = $middle_{trial}", "end"]
+    lines.append("end")
+    for trial in TRIM_TRIALS:
+        lines += [f"let offset = ($lo_{trial} + $hi_{trial}) / 2 + $error_{trial}", 'set offset = "$&offset"',
+                  f"echo comparator_offset_{trial}_mv = $offset"]
+    lines.append(f"echo trim_span_mv = {TRIM_SPAN_MV:g}")
+    return "\n".join(lines) + "\n"
 
 
 SEARCH_RESULTS = ("emf_mean_v", "settle_base_v", "settle_gap_mv", "settle_offset_mv")
@@ -165,9 +191,13 @@ def deck(env, title, amplitude, envelope_points, stop=None, vectors=(), wrdata="
     if logic and (found is None or trim):
         raise ValueError("a deck with bit_recovery runs the record alone")
     extra = ["analog/demodulator.spice"] + (["benches/cosim/bit_recovery.spice"] if logic else [])
-    logic_lines = (f'.param bit_recovery_vvp="{logic}"\nxlogic clk rst_n q data valid locked bit_recovery_cosim'
-                   if logic else "")
+    if logic:
+        logic_lines = (f'.param bit_recovery_vvp="{logic}"\n'
+                       "xlogic clk rst_n qr qf data valid locked hold_r hold_f bit_recovery_cosim")
+    else:
+        logic_lines = "* both sides decide\nvhold_r hold_r 0 0\nvhold_f hold_f 0 0"
     given = found or dict.fromkeys(SEARCH_RESULTS, 0.0)
+    trims, _ = trim_schedule()
     control = [search_control(amplitude) if found is None else ""]
     if stop is not None:
         level = None if found is None else found["settle_base_v"] + found["settle_offset_mv"] * 1e-3
@@ -176,14 +206,15 @@ def deck(env, title, amplitude, envelope_points, stop=None, vectors=(), wrdata="
         control.append(trim_control(float(env["vdd"])))
     return f"""* {title}
 {spice.includes(env['header'], env['netlist'], extra)}
-.param emf_mean={given['emf_mean_v']:.9g} search_on=1 clock_on=0 trim=0
+.param emf_mean={given['emf_mean_v']:.9g} search_on=1 clock_on=0 trim_on=0 {' '.join(f'trim_{trial}=0' for trial in TRIM_TRIALS)}
 {clock_and_supply()}
 * DUT
-xdut vdd 0 rfp rfn clk q demodulator
+xdut vdd 0 rfp rfn clk hold_r hold_f qr qf demodulator
 {logic_lines}
 {carrier(envelope_points)}
-{spice.settle_sources('xdut.venv', 'xdut.vavg', given['settle_base_v'], given['settle_offset_mv'], given['settle_gap_mv'], trim='trim')}
-.ic v(q)=0
+{spice.settle_sources('xdut.venv', 'xdut.vavg', given['settle_base_v'], given['settle_offset_mv'], given['settle_gap_mv'],
+                     trims if trim else ((0.0, "0"),))}
+.ic v(qr)=0 v(qf)=0
 .options reltol={reltol():g} trtol={TRTOL:g}
 
 .control

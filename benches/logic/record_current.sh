@@ -15,7 +15,9 @@ case "$corner" in
 esac
 run_dir="${LOGIC_RUN_DIR:-$repo/build/runs/logic/current/$corner}"
 
-# Preamble 1010 and pattern 1111 0000 1010 0110, each data edge 0.5 us before a rising edge
+# Preamble 1010 and pattern 1111 0000 1010 0110, each data edge 0.5 us before a rising edge.
+# The side that the logic does not read stops deciding from the first pattern bit, and the
+# current is averaged from there.
 SYNTH_BUILD_DIR="$build_dir" "$repo/rtl/synth.sh"
 cd "$repo"
 "$python" -m viodemod.logic_current current \

@@ -8,18 +8,24 @@ module bit_recovery_reset_tb;
 
     logic clk;
     logic rst_n;
-    logic q;
+    logic qr;
+    logic qf;
     wire data;
     wire valid;
     wire locked;
+    wire hold_r;
+    wire hold_f;
 
     bit_recovery dut (
         .clk   (clk),
         .rst_n (rst_n),
-        .q     (q),
+        .qr    (qr),
+        .qf    (qf),
         .data  (data),
         .valid (valid),
-        .locked(locked)
+        .locked(locked),
+        .hold_r(hold_r),
+        .hold_f(hold_f)
     );
 
     // Clock starts high so that the clock gate latch begins closed and unknown
@@ -33,16 +39,25 @@ module bit_recovery_reset_tb;
 
     // Comparator decisions are unknown at power-up, then random
     int seed = 17;
-    bit decision;
+    bit decision_r;
+    bit decision_f;
 
     initial begin
-        q = 1'bx;
+        qr = 1'bx;
+        qf = 1'bx;
         #(CLOCK_PERIOD * 1.2);
-        forever begin
-            @(posedge clk);
-            decision = $random(seed);
-            q <= #2000 decision;
-        end
+        fork
+            forever begin
+                @(posedge clk);
+                decision_r = $random(seed);
+                qr <= #2000 decision_r;
+            end
+            forever begin
+                @(negedge clk);
+                decision_f = $random(seed);
+                qf <= #2000 decision_f;
+            end
+        join
     end
 
     // UNKNOWN COUNTER
@@ -52,12 +67,12 @@ module bit_recovery_reset_tb;
 
     initial forever begin
         #(SAMPLE_STEP);
-        if (released && (^{data, valid, locked} === 1'bx))
+        if (released && (^{data, valid, locked, hold_r, hold_f} === 1'bx))
             unknowns++;
     end
 
-    always @(data or valid or locked)
-        if (released && (^{data, valid, locked} === 1'bx))
+    always @(data or valid or locked or hold_r or hold_f)
+        if (released && (^{data, valid, locked, hold_r, hold_f} === 1'bx))
             unknowns++;
 
     task automatic check_after_release();
@@ -81,7 +96,7 @@ module bit_recovery_reset_tb;
         #(CLOCK_PERIOD * 0.2) rst_n = 1'b1;
         check_after_release();
 
-        // Release on the falling edge that samples q
+        // Release on the falling edge that reads qr and qf
         @(negedge clk);
         released = 1'b0;
         rst_n = 1'b0;
@@ -89,13 +104,15 @@ module bit_recovery_reset_tb;
         rst_n = 1'b1;
         check_after_release();
 
-        // Release on a rising edge, with q unknown during reset
+        // Release on a rising edge, with both decisions unknown during reset
         @(posedge clk);
         released = 1'b0;
         rst_n = 1'b0;
-        force q = 1'bx;
+        force qr = 1'bx;
+        force qf = 1'bx;
         repeat (3) @(posedge clk);
-        release q;
+        release qr;
+        release qf;
         rst_n = 1'b1;
         check_after_release();
 
