@@ -4,7 +4,8 @@ Design review of the plan
 The plan was reviewed before any design work by reading and hand calculation, without
 simulation. A second reading of the plan and the specification added four cases
 (R10 to R13). R14 to R17 came from simulating the first circuit, and R18 from the pattern
-runs at 600 mV. Each line gives the failing case, its severity, the fix and the test or
+runs at 600 mV. R19 and R22 to R28 came from the review of the corners and the drawn leaves,
+which moved the design to four decisions a bit. Each line gives the failing case, its severity, the fix and the test or
 run that covers it. "Delivered" names what this version of the project runs.
 
 .. list-table::
@@ -72,7 +73,7 @@ run that covers it. "Delivered" names what this version of the project runs.
      - bit_recovery keeps the decision one clock after the phase where new bits first
        appear, and the eye is measured at the decisions actually kept.
      - Delivered: the pattern bench at a 0.5 us data-to-clock lead, the logic bench over
-       every phase. The whole-circuit phase sweep (make phase) is listed as open.
+       every phase, and make phase at three settings (R19).
    * - R8
      - Detector noise at venv is about 0.75 q V_A / C_venv, so 1 mV needs C_venv above
        110 fF, which the trip-point bias could not allow at ss_cold.
@@ -94,19 +95,17 @@ run that covers it. "Delivered" names what this version of the project runs.
        comparator to fire on either edge. The envelope bandwidth measured at tt
        (operating bench) shortens the window, and the logic bench sweeps every phase in
        0.5 us steps.
-     - Open, listed in signoff/pending as phase_sweep: the whole-circuit sweep (make
-       phase) has not been run, and a 0.05 us sweep of the logic bench fails in narrow
-       windows near the crossing time.
+     - Superseded by R19: with four decisions a bit the logic bench's 0.05 us sweep has no
+       failure, and make phase runs at three settings.
    * - R11
      - With no carrier, q toggles on noise, acquisition can lock on either phase, and a
        lock on the wrong phase would never be corrected.
      - Loses every bit until a reset
-     - After lock, three successive changes on the kept edge move the phase, and so does a
-       change on the kept edge one clock after a change on the lead edge (see R18). A
-       single wrong kept decision never moves a lock; a wrong lead decision followed by a
-       right one does, at the rate of decision errors.
-     - Delivered: the logic bench adds random decisions before the preamble at every
-       phase and envelope time constant.
+     - In the two-decision logic, three successive changes on the kept edge moved the
+       phase. With four decisions a bit the phase never moves after lock, and a wrong lock
+       clears instead (R24).
+     - Delivered: the logic bench's random decisions before the preamble at every phase and
+       envelope, now covered under R24.
    * - R12
      - Junction leakage at vavg has to flow through the pseudo-resistor, so the true
        settled state has venv - vavg = I_leak R_p, which a search to zero removes.
@@ -178,7 +177,83 @@ run that covers it. "Delivered" names what this version of the project runs.
      - A change on the kept edge three clocks after a change on the lead edge keeps the
        phase during acquisition and counts toward lock. A change on the kept edge one clock
        after a change on the lead edge moves the phase, locked or not.
-     - Partly delivered: the logic bench's records with a fast rise and a slow fall (and
-       the reverse) at every phase pass, and 600 mV passes at tt and ss_cold. At ff_hot the
-       kept decision, 0.5 us after the next edge, sits on the rising envelope's crossing
-       and a bit is lost (signoff/pending, errors_3pct_corners).
+     - Superseded by R19 and R25: the two-decision rule lost a bit at ff_hot, 600 mV,
+       because its kept decision sat on the rising envelope's crossing.
+   * - R19
+     - With two decisions a bit the logic knows a crossing only to within a clock, so the
+       kept decision lies 10 to 20 us after it and at some data-to-clock phase on the next
+       crossing: at ff_hot, 600 mV and 3% MI a bit was lost at the benches' 0.5 us lead, and
+       at tt and 1% MI the eye fell from 18 to 5.7 mV at a 1.5 us lead.
+     - Loses errors_3pct_corners, and the 1% eye at some phases
+     - Four decisions a bit on the same clock: the preamp steers its pair's current into two
+       integrating output pairs, the latch is placed twice, and bit_recovery keeps the
+       decision two slots after the later polarity's first new decision.
+     - Delivered: errors_3pct_corners at every corner and both amplitudes (schematic), make
+       phase at three settings (design notes, Data-to-clock phase), the logic bench's
+       0.05 us phase sweep, and the planted fault bit_recovery_first_change, which keeps the
+       first new decision and fails the logic bench.
+   * - R22
+     - CI took 76 minutes on 8 cores, over the plan's 60, with the extraction and a second
+       latch still to come.
+     - Over the CPU budget
+     - The margin sample's trim runs nine bisection steps instead of twelve, for both sides
+       at once. Further cuts are listed in the design notes' CPU table.
+     - Open: .ci/run prints its time, and the CPU table records each run (signoff/pending,
+       cpu_budget).
+   * - R23
+     - The margin bench's comparator trim gave 1.19 mV for one sample after its search and
+       record and 2.86 mV alone.
+     - 2 mV of uncertainty on a 2 mV offset budget
+     - The comparator memory bench measures each side after ones and after zeros: the latch's
+       SR state moves the next threshold by 0.31 to 0.88 mV over the corners, too little to
+       explain the difference. The trim reported the commanded difference, while the
+       100 kOhm hold of venv left the node about 4 mV from it, and a deck run outside
+       signoff, without its start-up file (ngbehavior=hsa), reads another circuit: sample 2
+       gave -1.05 mV under it and 3.22 mV without it. The trim now reports the measured
+       difference, forces two decisions before its trials, and judges the largest of both
+       sides after a 0 and after a 1. Under the start-up file the same sample's trim agrees
+       to the digit alone, twice, after a record and in the bench.
+     - Delivered: comparator_memory_mv and the four trials printed by the margin bench,
+       mismatch_margin, and the memory bench at three corners (design notes, Memory of the
+       comparator).
+   * - R24
+     - A lock taken on noise before the preamble, or left by an earlier packet, is never
+       left once the phase cannot move after lock.
+     - Loses every bit of a packet
+     - The kept decision K is compared with K-1, which the unread side takes once a bit; a
+       difference clears the lock, delivery goes on from K, and acquisition searches again.
+       Comparing K with the same side's K-2, as planned, cleared right locks after long runs.
+     - Delivered: the logic bench's lead-ins (noise, idle at 0 and at 1, noise up to the
+       first bit) and a second packet at another phase, 0 failures in 10,000 runs. Locks one
+       slot late stay undetected and are printed as misplaced bits.
+   * - R25
+     - At 600 mV the envelope rises within 0.5 us of a data edge and falls a slot later, so
+       the two polarities first show the new bit on different decisions.
+     - No lock on the preamble at 600 mV
+     - Acquisition takes the later of the two first new decisions, and K is two slots after
+       it.
+     - Delivered: make phase at ff_hot, 600 mV, and the logic bench's asymmetric envelopes
+       (0.5 us rise with a 7.5 us fall, and the reverse).
+   * - R26
+     - The second latch and the clocked cascodes take the comparator from 20.8 to about
+       31 nA at tt.
+     - Over the comparator's 25 nA budget
+     - After lock the unread side is held except for K-1, and while a side is held the other
+       side's cascode gates are static. The steering cascodes are 0.42/0.5 um.
+     - Delivered: comparator_current (timing bench, side f held: 20.2 nA at tt, 30.8 nA with
+       both sides deciding) and supply_current_typical with the logic's share printed.
+   * - R27
+     - The drawn leaves take 27,384 of the 30,000 um2 before the second latch and the
+       steered outputs.
+     - Loses the area row of the top cell
+     - The comparator cells go under a MIM capacitor (metal 3 and above) in the top cell.
+       The drawn preamp with both output pairs takes 1,080 um2 (1,026 before).
+     - Not built yet: the top cell (signoff/pending, demodulator:spec:area).
+   * - R28
+     - A clock 100 ppm off the data rate moves the kept decision towards the next data edge,
+       which at ss_cold it reaches after about 650 bits, not the 2,500 that the 5 us slot
+       suggests.
+     - Limits the packet length
+     - The datasheet takes the packet length from make phase's lead range at ss_cold.
+     - Partly delivered: make phase at ss_cold (design notes); the datasheet is not built
+       (signoff/pending, datasheet).

@@ -8,14 +8,16 @@ neighbour modulates by backscatter at 50 kb/s with a modulation index (MI) down 
 A self-biased pseudo-differential envelope detector turns the carrier into the envelope
 voltage venv. Its tail is biased from the averaged output vavg, so the detector sets its own
 operating point and its current follows the Bessel law of the carrier amplitude. A MOS
-pseudo-resistor and a MIM capacitor average venv into vavg. A clocked comparator decides
-twice per bit whether venv lies below vavg, and the logic keeps one decision per bit.
+pseudo-resistor and a MIM capacitor average venv into vavg. A clocked comparator decides at
+both clock edges, four times a bit, whether venv lies below vavg. The logic keeps the decision
+10 us after the first one that shows a change, and holds the comparator side that it does
+not read idle.
 
 ```
-  coil + tuning        +-------------------+  venv   +-------------+  q    +--------------+
+  coil + tuning        +-------------------+  venv   +-------------+ qr,qf +--------------+
   (bench) ---rfp/rfn-->| envelope_detector |--+----->| comparator  |------>| bit_recovery |--> data, valid
                        +-------------------+  |      | preamp+latch|       |   (RTL)      |
-                            ^ vavg (tail)     |      +-------------+       +--------------+
+                            ^ vavg (tail)     |      +-------------+ hold  +--------------+
                             |                 v          ^ vavg   ^ clk          ^ clk, rst_n
                             +------ averaging_filter ----+        |              |
                                     (pseudo-R + MIM)          100 kHz clock -----+

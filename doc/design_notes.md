@@ -74,58 +74,168 @@ little.
 
 ## Comparator
 
-The preamp's pair (nfet_01v8, 2/8 um) and its tail run continuously, and the clock only
-resets the integrating outputs. A clocked tail was tried first: its source node moved about
-160 mV each cycle, and through the pair's gate-source capacitance (about 29 fF at 10 nA, a
-third of Cox W L even in weak inversion) venv stepped 20 mV at each rising edge. The tail
-(24/10 um) mirrors a 6.2/10 um diode that the detector's I_ref feeds, so the preamp has 8
-devices instead of 56.
+The comparator decides at both clock edges, four times a bit. The preamp's pair (nfet_01v8,
+2/8 um) and its tail run continuously, as before, so its offset and current did not change.
+Its drains x1 and x2 feed two integrating output pairs through two pairs of steering cascodes
+(0.42/0.5 um): side r (cascode gates on steerr) integrates while clkr is high and side f
+(steerf) while clkf is high, and each side's reset pfets hold its outputs at vdd while its
+clock is low. Latch r on clkr gives qr and latch f on clkf gives qf. The latch is the
+20-device latch of the two-decision design, placed twice and not changed.
 
-The latch has 20 devices, two of them a local clock inverter. The preamp outputs drive two
-lvt pfets that charge the latch nodes l1 and l2, which a cross-coupled lvt nfet pair
-regenerates. There is no clocked supply or tail, so nothing but the lower preamp output can
-lift a latch node. While clk is low two nfets hold l1 and l2 at ground. The winning latch
-node writes the SR stage, and a precharged node dn then discharges through the side of the
-SR stage that is already low, which turns on two pfets that return the preamp outputs to
-vdd. The preamp therefore stays in its cascode range and does not kick venv. The SR stage's
-two pfets share one 0.42/15 um pfet that limits the current a write fights, which was 0.6 pC
-a write without it.
+| port | meaning |
+|---|---|
+| clkr, clkf | each side's reset and latch clock: clk and not hold_r, not clk and not hold_f |
+| steerr, steerf | cascode gates: steerr = nor(clkf, hold_r), steerf = not steerr |
+| outpr, outnr, outpf, outnf | the two output pairs, to latch r and latch f |
 
-Block benches (benches/comparator_*.sp), schematic, input common mode vdd - 0.45 V, ibias
-from a pfet mirror at 2.45, 1.9 and 3.1 nA (the reference before its last resize). The
-first three rows come from copies of the timing bench with the 20-device latch. The kick
-and noise rows were measured with the 38-device latch that it replaced and were not rerun.
+The plan gave the preamp the ports clk and clkb. The holds need the cascode gates apart from
+the clocks: while side f is held, steerr stays high and steerf low, so side r is the
+single-sided preamp of the earlier design with static cascode gates, and only its resets
+switch. With cascode gates on the clocks, holding side f would have left the pair's current
+no path for half of each clock.
 
-| figure | tt | ss_cold | ff_hot | 38-device latch (tt / ss_cold / ff_hot) |
+The clock buffer (subcircuit clock_buffer in analog/demodulator.spice) is an inverter and
+three NOR gates. The devices that the 5 ns clock edges drive are 0.42/0.5 um, because at
+minimum length their crowbar current cost 0.7 nA at tt, and the other pfets are 0.42/0.25 um,
+because a 0.42/0.15 um pfet that is off leaks 1.96 nA at ff_hot. A hold changes only while
+its side already resets (hold_r at falling edges, hold_f at rising edges), so no gate makes a
+short pulse. benches/clock_buffer.sp (outside CI, schematic) found no error in 22 samples of
+the truth table at any corner, edges within 3.9 ns of clk, and 0.16 to 0.34 ns between steerr
+falling and steerf rising.
+
+Comparator timing bench (benches/comparator_timing.sp, `signoff sim signoff/viodemod.toml
+comparator`, schematic): preamp, both latches, clock buffer and wire loads, clock from 1 kOhm
+with 5 ns edges, bias from a pfet mirror at the detector's I_ref of each corner.
+
+| figure | tt | ss_cold | ff_hot | budget |
 |---|---|---|---|---|
-| decision time for 0.5 mV (us) | 1.00 | 1.45 | 0.57 | 1.17 / 1.68 / 0.70 |
-| latch current, one write a cycle (nA) | 10.8 | 8.5 | 17.6 | 10.6 / 13.1 / 16.4 |
-| preamp, bias leg and clock buffer (nA) | 10.0 | 8.8 | 22.5 | 10.0 / 8.8 / 22.4 |
-| kick at venv, through 30 MOhm and 120 fF (mV) | | | | 0.020 / 0.041 / 0.012 |
-| input noise, .noise estimate (mV rms) | | | | 0.38 / 0.31 / 0.51 |
+| decision time for 0.5 mV, side r / side f (us) | 0.98 / 0.98 | 1.45 / 1.45 | 0.58 / 0.56 | 2 |
+| current with side f held, as after lock (nA) | 20.2 | 16.5 | 31.6 | 25 at tt |
+| current with both sides deciding (nA) | 30.8 | 24.5 | 47.7 | |
+| kick at venv through 30 MOhm and 120 fF (mV) | 0.30 | 0.25 | 0.36 | 1 |
 
-The latch current includes the preamp tail current that flows through the pull-ups after
-the decision, about 9 nA for the rest of the high phase at tt. In the margin bench (first
-five bits of samples 1 and 2 at ss_cold) the kick at venv was 0.57 and 0.56 mV, as with the
-38-device latch.
+The kick is a spike of a few ns at each clock edge, when steerr falls about 0.2 ns before
+steerf rises and x1 and x2 dip by about 80 mV; venv is back within microvolts 20 ns later.
+With 1/1 um cascodes it was 0.61 mV at tt. After lock the unread side decides once a bit
+(bit_recovery, below), so the comparator draws between the two current figures.
 
-The untrimmed offset sigma was not rerun in the block bench, which has no mismatch switch.
-The ff_hot current is over the 25 nA budget because the tail follows I_ref, and it is left
-for the corners. In a block deck the 38-device latch rang under trapezoidal integration and
-showed false microampere currents while clk was high after a decision, which stopped at the
-falling clock edge.
+From benches/comparator_offset.sp and comparator_noise.sp at tt (outside CI, schematic), the
+input noise is 0.415 mV rms on side r and 0.416 mV rms on side f (.noise estimate over
+integration times of 0.96 and 0.95 us).
 
-The trim search of the margin bench takes its decision with a 2 ns maximum step. The latch
-regenerates in about 10 ns, and with the earlier 50 ns step it could settle on the wrong
-side. The trim then moved by 1.3 mV at ff_hot and 1.4 mV in one ss_cold sample against a
-0.9 ns step, and the 38-device latch by 3.0 mV at ff_hot. At 2 ns the trim agrees with a
-0.5 ns step within 0.05 mV in both cases.
+### Memory of the comparator
 
-The trim also depends on what the deck ran before it, for the same mismatch sample. Sample 2
-gave a raw trim of 1.19 mV after the search and the record of the margin bench and 2.86 mV
-in a deck that ran the trim alone from the same settled level, both at the 2 ns step. The
-cause is not found, so the comparator offsets of the margin bench carry about 2 mV of
-uncertainty. It is listed in signoff/pending.
+benches/comparator_memory.sp (outside CI, schematic) measures each side's offset after four
+decisions of 1 and after four of 0, with venv behind 30 MOhm and 120 fF, by bisection to
+31 uV.
+
+| corner | side r, after 1 / after 0 (mV) | side f (mV) | largest difference (mV) |
+|---|---|---|---|
+| tt | +0.203 / -0.203 | +0.203 / -0.234 | 0.44 |
+| ss_cold | +0.141 / -0.172 | +0.141 / -0.172 | 0.31 |
+| ff_hot | +0.422 / -0.422 | +0.422 / -0.453 | 0.88 |
+
+The comparator has a small memory, and it favours a change: after a 1 it needs about
++0.2 mV at tt to decide 1 again. Its node is the latch's SR state. The done device of the
+previous winner has its source on q or qb at 0 V and loads that latch node during the next
+regeneration: forcing q before a decision moves the flip by the same amount whatever the
+history, and a copy of the latch with the done devices' sources on vss (a diagnosis, not a
+design, because it changes the done function) cut the memory to under 0.05 mV. A dummy done
+device on the opposite output would balance it; it was not tried, and the latch is unchanged.
+The margin bench therefore trims each side after a 0 and after a 1 and judges the largest
+offset (below). The margin runs of samples 1 and 2 at ss_cold print a memory of 0.25 and
+0.27 mV, with mismatch.
+
+### The trim of the margin bench
+
+Each mismatch sample's comparator offset is found by bisection on the held difference
+vavg - venv with the carrier off, both sides in one run: two forced decisions of 0, a trial
+on each side, two forced decisions of 1, a trial on each side. The offset is the difference
+measured at the nodes over the first 0.5 us of the trial's integration, and the largest of
+the four is judged. Nine steps over 40 mV give 0.08 mV.
+
+The two-decision trim depended on what ran before it (sample 2 at ss_cold: 1.19 mV after the
+search and the record, 2.86 mV with the trim alone). Two things were found:
+
+- The trim reported the commanded difference. venv is held through 100 kOhm, and with the
+  carrier off the detector's current differs from the tail's by tens of nA at the settled
+  level, so the node difference sat -3.8 and -4.0 mV from a command of 0 (ss_cold samples 2
+  and 1) and moved 10% more than the command, because the held vavg also moves the tail's
+  current. Every comparator offset that the margin bench printed before carried that error,
+  about +3.5 mV. The trim now reports the measured difference.
+- A deck run by hand with ngspice gives another circuit than the same deck under signoff,
+  whose start-up file sets ngbehavior=hsa, with which the kit's models read differently.
+  Sample 2's trim deck from the margin bench gave side r -1.05 mV under signoff's start-up
+  file and 3.22 mV without it. How the earlier trim-alone deck was run is not recorded, so
+  this is the likely cause of the 1.19 against 2.86 mV, not a proven one.
+
+Under signoff's start-up file the trim of sample 2 reads -1.05, 0.95, -0.87 and 1.20 mV
+(side r and f after 0 and after 1) in the margin bench, in a deck of its own, twice in one
+deck, and after a record, to the last printed digit (schematic, the margin runs and copies
+of their decks in build/runs, not committed).
+
+## bit_recovery
+
+bit_recovery reads, at each falling clock edge, qf (taken at the falling edge a clock before)
+and then qr (taken at the rising edge between), so it sees a decision every 5 us. A slot is
+the position of a decision in the bit, counted modulo four.
+
+- Acquisition counts the changes in a row that fit the preamble 1010: the first after at
+  least two unchanged decisions, each further one three to five decisions after the one
+  before. Three in a row lock. A change three decisions after the one before lies a slot
+  earlier in its bit, so the one before is the later polarity's first new decision; otherwise
+  the last change is. The kept decision K is two slots after it, 10 us later on the same
+  side. The first preamble bit rises from the idle level and can show no change, so the
+  three changes are normally fall, rise, fall, and the lock comes at the fourth preamble bit.
+- After reset or an unlock, a side's first decision only sets what the next is compared
+  with. Before a packet both sides give a constant decision set by their offset, and an
+  earlier cut took a constant 1 against its reset value of 0 as a rise; in the pattern bench
+  at tt it locked on it and kept the decision 0.5 us after each data edge, on the next
+  crossing.
+- After lock the other side is held, except for K-1, the decision 5 us before K, which it
+  takes once a bit. hold_f (kept side r) is low from the rising edge 10 us before K to K's
+  rising edge; hold_r (kept side f) likewise on falling edges.
+- When K and K-1 differ, the crossing lies within 5 us before K. A right lock never sees
+  that, because its later polarity crosses at least 5 us before K even after a long run.
+  The lock clears, but K has read the new bit, so delivery goes on from K while acquisition
+  searches again with a head start of two changes, and it moves to the new K' without a
+  strobe too many. Where the strobes of K and K' would fall 10 us apart, the earlier bit is
+  dropped; no case of the logic bench does that.
+- valid rises on the falling edge that reads K, 5 us after K's edge on side r and 10 us on
+  side f, and stays high for one clock with data.
+
+The plan compared K with the decision a clock before it on the same side (K-2). The logic
+bench showed that this clears right locks: after a run of 1111 the envelope starts from a
+settled level and crosses about 0.3 us later than in the preamble, so at phases near a slot
+boundary the later polarity's first new decision moves from K-2 to K-1, and K-2 then reads
+the old bit. With a slow symmetric envelope (6.4 us) 39 of 4,000 runs lost 239 bits that way.
+The side that is not read cannot tell K-1 from the next decision unless it takes it, which is
+why it decides once a bit.
+
+A lock one slot late, with K 15 to 20 us after the crossing and 0 to 5 us before the next,
+is never detected: for an envelope that falls a slot after it rises, the earlier polarity of
+a right lock sits exactly there. Such locks come only from noise before the preamble or from
+a lock left by an earlier packet, and they read right in the logic bench only because its
+core model is noiseless. The bench prints them as misplaced bits (decisions under 9.5 us
+after the last crossing or under 4.5 us before the next), and does not count them as
+failures. Resetting bit_recovery between packets avoids them.
+
+Logic bench (rtl/run_logic.sh, RTL in Icarus): 10,000 runs over the data-to-clock phase in
+0.05 us steps across a whole bit, five envelopes (0.8, 3.2 and 6.4 us symmetric, 0.5 us rise
+with 7.5 us fall and the reverse), five lead-ins (idle at 0, idle at 1, noise, noise up to the
+first bit, and the first bit invisible), and a second packet at another phase after each first
+one with no reset between. 0 failures and 0 unknown outputs after reset. Of the first packets
+no run loses a bit, and 32 and 46 of the 2,000 runs of the two noise lead-ins carry misplaced
+bits; of the second packets about 36% do.
+
+Synthesised (rtl/synth.sh): 201 cells, 25 flops. Four flops run after lock (phase, locked and
+data on the falling edge, hold_f on the rising edge) with the clock gate's latch, and the
+rest sit behind the gate. The logic current (benches/logic/record_current.sh, synthesised
+netlist as kit cell transistors on a nominal record after lock) is 18.1 nA at tt, 14.4 nA at
+ss_cold and 38.4 nA at ff_hot. The two-decision logic drew 22.2 nA at tt and 31.7 nA at
+ff_hot in the pattern bench.
+Registered valid and hold_r took it to 22.9 nA, and synthesis then shared the phase logic with
+the search so that the search toggled after lock (19.6 nA); both were mended.
 
 ## Corner table
 
@@ -204,6 +314,20 @@ The whole-circuit decks run at reltol 1e-5 and trtol 70 with a 0.35 ns maximum s
 print both. `make tolerance` runs the first five bits of the margin pattern (125 us, samples
 1 and 2 at ss_cold, 3% MI, schematic) at that reltol and at 1e-6, and prints the largest
 change of vavg - venv at the kept decisions.
+
+With four decisions a bit (`make tolerance` on the working tree of the four-decision change,
+schematic), the record holds the first six bits, because the kept decision needs a rise and a
+fall, and the kept decisions lie 15.5 us into their bits rather than 10.5 us:
+
+| record | change (mV) | change at each kept decision, 40 to 140 us (mV) |
+|---|---|---|
+| sample 1 | 1.23 | 0.33, 0.54, 0.74, 0.93, 1.03, 1.23 |
+| sample 2 | 1.00 | 0.29, 0.44, 0.59, 0.75, 0.82, 1.00 |
+
+That is over the 1 mV of the plan. The change grows by about 0.2 mV a bit along the record,
+twice the rate of the two-decision circuit below, and is the same at the same time into the
+record for 1 and 0 bits, so it is the pump into the gate-bias filter again, which the
+long-record walk also shows. The tolerance is listed in signoff/pending.
 
 With the 31 pF gate-bias filter (`make tolerance` on bed79a4, 27.7 CPU-minutes for the four
 records, schematic):
