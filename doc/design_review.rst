@@ -194,10 +194,13 @@ run that covers it. "Delivered" names what this version of the project runs.
        first new decision and fails the logic bench.
    * - R22
      - CI took 76 minutes on 8 cores, over the plan's 60, with the extraction and a second
-       latch still to come.
-     - Over the CPU budget
+       latch still to come. With four decisions a bit it did not finish within its
+       120 minutes, because the logic-current deck took 16.7 CPU-minutes a pattern run.
+     - Over the CPU budget, and CI fails by its time-out
      - The margin sample's trim runs nine bisection steps instead of twelve, for both sides
-       at once. Further cuts are listed in the design notes' CPU table.
+       at once. The logic-current deck runs with KLU and device bypass, 7.0 CPU-minutes
+       with its figure within 0.01%. Larger record and trim steps were run and cost as much
+       or moved the figures (design notes, CPU time).
      - Open: .ci/run prints its time, and the CPU table records each run (signoff/pending,
        cpu_budget).
    * - R23

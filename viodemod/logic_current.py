@@ -321,6 +321,10 @@ def write_deck(path, netlist, period, edges, rst_release, stop, corner="tt", vdd
         # false 14 uA for the last 4.5 us of a record (221 nA in place of 22). At 1e-5 the
         # average agrees within 3% between trap and gear and for steps of 10 ns to 0.5 us.
         f".option reltol={RELTOL:g}",
+        # KLU and device bypass cut the deck of a 16-bit pattern record from 17 to 7
+        # CPU-minutes and moved its average by 0.01% (18.3145 to 18.3168 nA, tt). reltol 3e-5
+        # cut it to 5.5 minutes but moved it by 0.2%, and 1e-4 read 25% high.
+        ".option klu bypass=1",
         f".temp {temp}",
         f".param vdd={vdd}",
         "",

@@ -403,46 +403,53 @@ Attempts on the tolerance:
 
 ## Data-to-clock phase
 
-`make phase` runs the pattern bench at tt, 200 mV and 1% MI with the data edges moved
-against the decision clock, from 0.5 to 9.5 us ahead of a rising clock edge (6ae4dc2, 31 pF
-filter, schematic, run outside CI). The kept decision is where bit_recovery locked, read from the
-valid strobes of the records at 0.5, 1.5 and 2.0 us only.
+`make phase` runs the pattern bench with the data edges moved against the decision clock,
+from 0 to 4.5 us ahead of a rising clock edge in 0.5 us steps. Four decisions repeat every
+5 us, so these leads span every phase. It ran outside CI, on the four-decision schematic
+(the circuit of aa6ee11; the tt and ss_cold runs from 2.5 us and all ff_hot runs with this
+change's logic-current deck, which moves that figure by 0.01%, CPU time), at tt with 200 mV
+and 1% MI, at ss_cold with 200 mV and 3% MI, and at ff_hot with 600 mV and 3% MI. The kept
+decision's time after the data edge is as the pattern bench prints it (kept_decision_us).
 
-| lead (us) | bit errors | eye (mV) | kept decision after the data edge (us) |
+| lead (us) | tt, 1%, 200 mV: errors / eye (mV) / kept (us) | ss_cold, 3%, 200 mV | ff_hot, 3%, 600 mV |
 |---|---|---|---|
-| 0.5 | 0 | 14.30 | 0.5 into the next bit |
-| 1.0 | 0 | 9.68 | |
-| 1.5 | 0 | 5.66 | 1.5 into the next bit |
-| 2.0 | 0 | 17.22 | 12.0 |
-| 2.5 | 0 | 17.40 | |
-| 3.0 | 0 | 17.57 | |
-| 3.5 | 0 | 17.71 | |
-| 4.0 | 0 | 17.83 | |
-| 4.5 | 0 | 17.95 | |
-| 5.0 | 0 | 18.03 | |
-| 5.5 | 0 | 18.10 | |
-| 6.0 | 0 | 18.18 | |
-| 6.5 | 0 | 18.24 | |
-| 7.0 | 0 | 18.29 | |
-| 7.5 | 0 | 18.34 | |
-| 8.0 | 0 | 18.38 | |
-| 8.5 | 0 | 18.42 | |
-| 9.0 | 0 | 18.45 | |
-| 9.5 | 0 | 18.47 | |
+| 0.0 | 0 / 18.19 / 15 | 0 / 65.57 / 15 | 0 / 224.33 / 15 |
+| 0.5 | 0 / 18.27 / 15.5 | 0 / 65.88 / 15.5 | 0 / 224.43 / 15.5 |
+| 1.0 | 0 / 18.32 / 16 | 0 / 66.17 / 16 | 0 / 220.92 / 11 |
+| 1.5 | 0 / 18.38 / 16.5 | 0 / 66.40 / 16.5 | 0 / 220.80 / 11.5 |
+| 2.0 | 0 / 18.44 / 17 | 0 / 66.61 / 17 | 0 / 220.67 / 12 |
+| 2.5 | 0 / 17.61 / 12.5 | 0 / 62.88 / 12.5 | 0 / 220.56 / 12.5 |
+| 3.0 | 0 / 17.77 / 13 | 0 / 63.50 / 13 | 0 / 220.45 / 13 |
+| 3.5 | 0 / 17.91 / 13.5 | 0 / 64.03 / 13.5 | 0 / 220.32 / 13.5 |
+| 4.0 | 0 / 18.03 / 14 | 0 / 64.52 / 14 | 0 / 220.21 / 14 |
+| 4.5 | 0 / 18.13 / 14.5 | 0 / 64.92 / 14.5 | 0 / 224.91 / 14.5 |
 
-No lead makes an error, but the eye falls from 18 mV to 5.7 mV at 1.5 us, 4.7 times the
-noise estimate at tt against the plan's 8. bit_recovery keeps the decision one clock after
-the first decision that sees a change. While the data edge leads the clock by less than
-the envelope's crossing time (between 1.5 and 2 us here), the first decision after the
-edge does not see it yet, so the one after that is kept, and it falls that lead into the
-next bit, where the next transition has already begun. From 2 us on the first decision sees
-the change and the kept one sits 10 us later, mid-bit. As the lead approaches the crossing
-time the kept decision approaches the next crossing and the eye approaches zero, which the
-logic bench's 0.05 us sweep showed as errors in narrow windows. With two decisions a bit
-the logic only knows the crossing to within a clock, so no rule for the kept decision stays
-clear of both crossings at every phase. Four decisions a bit (a 200 kHz clock) would let it
-keep one at least 5 us from either crossing, at the cost of the comparator's clocked
-current. This is open.
+No lead makes a bit error at any of the three settings. The worst tt 1% eye over the leads
+is 17.61 mV, 14.7 times the noise estimate at tt (1.20 mV rms, noise bench), against the
+plan's 8, so eye_near_crossing is met and left signoff/pending. The kept decision lies 11 to
+17 us after the data edge, at least 3 us from either crossing, and it steps back by one slot
+(5 us) where the first decision after the edge starts to see the new bit: between 2.0 and
+2.5 us at tt and ss_cold, and between 0.5 and 1.0 us at ff_hot, 600 mV, where the envelope
+crosses within a microsecond. Within each slot the eye grows with the kept decision's time
+into the bit, by about 0.12 mV a microsecond at tt, because the envelope is still settling
+(its bandwidth is 33.7 kHz at tt, a time constant of 4.7 us).
+
+Where a rising edge makes the kept decision (leads 2.5 to 4.5 us at tt and ss_cold, 1.0 to
+4.5 us at ff_hot) the logic draws about 2 nA more than where a falling edge makes it: 20.2 to
+20.3 nA at tt against 18.3 nA, 16.4 to 16.6 nA at ss_cold against 14.6 nA, and 30.6 to 30.7 nA at
+ff_hot against 28.0 nA. At tt that is over the plan's 20 nA for the logic, and it stays in
+signoff/pending (logic_current_side_r); the supply current at tt stays at most 132.4 nA, under
+the specification's 150.
+
+With two decisions a bit (6ae4dc2, 31 pF filter, schematic, tt, 1% MI, leads 0.5 to 9.5 us
+over a whole clock) no lead made an error either, but the eye fell from 18 to 5.7 mV at a
+1.5 us lead, 4.7 times the noise estimate. bit_recovery kept the decision one clock after
+the first decision that saw a change. While the data edge led the clock by less than the
+envelope's crossing time (between 1.5 and 2 us), the first decision after the edge did not
+see it yet, so the one after that was kept, and it fell that lead into the next bit, where
+the next transition had already begun. With two decisions a bit the logic knows the
+crossing only to within a clock, so no rule for the kept decision stays clear of both
+crossings at every phase, which is why the comparator now decides at both clock edges.
 
 ## Layout
 
@@ -524,6 +531,40 @@ help. The 40 margin samples are two thirds of the CPU time of CI. .ci/run on a f
 took 99 minutes on 8 cores for fc5dd8e (562 CPU-minutes, the spec check 82 minutes and the
 planted faults 13), and 68 minutes for b8c6a57 with the 31 pF filter (402 CPU-minutes, the
 spec check 55 minutes and the planted faults 10.5), against the plan's 60.
+
+With four decisions a bit the sign-off run of .ci/run on aa6ee11 did not finish within CI's
+120 minutes. On this machine its pattern runs took 26 to 27 minutes each with eight runs on
+the 8 cores, against the bench's 30-minute time-out: about 10 minutes of record and 16 of the
+logic-current deck, which the second latch's decisions and the 201-cell netlist had made the
+larger part. The runs below were taken on the decks of that run (margin sample 1 at ss_cold,
+the tt, 1% MI logic deck), under /usr/bin/time or ngspice's rusage, with four to eight other
+runs on the cores.
+
+| change | CPU time | figure |
+|---|---|---|
+| logic deck as it was (sparse 1.6, reltol 1e-5) | 16.7 min | 18.3145 nA |
+| KLU | 9.9 min | 18.3139 nA |
+| KLU and device bypass (kept) | 7.0 min | 18.3168 nA |
+| KLU, bypass and trtol 20 | 5.4 min | 18.3695 nA |
+| KLU, bypass and reltol 3e-5 | 5.3 min | 18.3530 nA |
+| gear at reltol 1e-4 | 19.0 min | 98.61 nA |
+| margin record, 30 us, 0.35 ns maximum step | 43.9 s | 85,864 steps, 57 rejected |
+| the same with KLU | 43.3 s | venv the same within 5 uV |
+| the same, 0.5 ns maximum step | 42.3 s | 16,198 rejected, venv 13 mV higher at 30 us |
+| the same, 0.7 ns maximum step | 46.0 s | 23,044 rejected, venv 18 mV higher |
+| margin trim, nine steps at 2 ns (kept), after a 3 us record | 106 s | offsets of sample 1: -0.92, -0.12, -0.65, 0.05 mV |
+| the same at 5 ns | 50 s | r_one -0.13 mV (sample 1), +0.60 against -0.87 mV (sample 2) |
+| the same at 10 ns | 35 s | r_one -0.58 mV (sample 1), f_zero 0.85 against 0.95 mV (sample 2) |
+
+The logic deck now runs with KLU and device bypass, which keeps its figure within 0.01%; the
+looser settings moved it by 0.2 to 440%. The record is set by its 0.35 ns maximum step (a step
+every 0.349 ns), and a larger maximum only trades accepted steps for rejected ones and moves
+venv; KLU gains nothing on a matrix of that size. A margin sample takes about 9 minutes with
+eight runs on the cores: the settled-level search 33 s, the record 416 s and the trim 87 s.
+The trim's step stays at 2 ns, since 5 and 10 ns moved the offsets by up to 1.5 mV. The
+margin record's decisions also show that its worst 0 is the last one in every sample
+(35 samples of that run), because the record walks; a shorter margin pattern would cut the
+cost but read a larger eye, so it waits for the walk (design review, finding 29).
 
 ## Failures met and their fixes
 
