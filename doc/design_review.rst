@@ -201,8 +201,8 @@ run that covers it. "Delivered" names what this version of the project runs.
        at once. The logic-current deck runs with KLU and device bypass, 7.0 CPU-minutes
        with its figure within 0.01%. Larger record and trim steps were run and cost as much
        or moved the figures (design notes, CPU time).
-     - Open: .ci/run prints its time, and the CPU table records each run (signoff/pending,
-       cpu_budget).
+     - Open: .ci/run prints its time, 94 minutes on 8 cores for 87a3cbd, and the CPU table
+       records each run (signoff/pending, cpu_budget).
    * - R23
      - The margin bench's comparator trim gave 1.19 mV for one sample after its search and
        record and 2.86 mV alone.

@@ -25,62 +25,65 @@ not read idle.
 
 ## Results
 
-Schematic figures from the `signoff run` of .ci/run on a fresh clone of b8c6a57 (the 31 pF
-gate-bias filter), at reltol 1e-5 and trtol 70, which took 68 minutes on 8 cores. Its spec
-check ended OPEN. The run itself ended in SIGNOFF FAIL, because a comment changed in
-bit_recovery had moved the context of the planted lead-decision fault's patch. The patch
-was regenerated afterwards. On a fresh clone of 96b2093 the faults check applied it and the
-logic bench failed under it, but that check was stopped before its clean baseline ended, so
-it gave no verdict, and the whole .ci/run has not been rerun since. No row has been judged
-on an extracted layout. The four leaves are now drawn and judged in their own
-configurations (table below), but the whole-circuit rows still run on the schematics,
-because the drawn reference gives less current than the schematic (design notes, Layout).
-signoff/pending lists every open item.
+Schematic figures from the `signoff run` of .ci/run on a fresh clone of 87a3cbd (four
+decisions a bit), with an empty HOME, at reltol 1e-5 and trtol 70. It took 94 minutes on
+8 cores (the spec check 71 minutes, the planted faults 16) and ended in SIGNOFF OPEN: every
+leaf configuration passed, and what stayed open in the top and models configurations is in
+signoff/pending. No row has been judged on an extracted layout. The four leaves are drawn
+and judged in their own configurations (table below), but the whole-circuit rows still run
+on the schematics, because the drawn reference gives less current than the schematic
+(design notes, Layout).
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
 | bit errors, 1% MI, 200 mV | 0 | 0 | 0 (stretch row) | 0 (stretch row) | pattern, schematic |
 | bit errors, 3% MI, 200 mV | 0 | 0 | 0 | 0 | pattern, schematic |
-| bit errors, 3% MI, 600 mV | 0 | 0 | 0 | bit 13 dropped (open) | pattern, schematic |
-| eye at 1% MI, 200 mV (mV) | | 14.3 | 16.6 | 7.8 | pattern, schematic |
+| bit errors, 3% MI, 600 mV | 0 | 0 | 0 | 0 | pattern, schematic |
+| eye at 1% MI, 200 mV (mV) | | 18.27 | 20.60 | 11.95 | pattern, schematic |
+| eye at 3% MI, 200 mV (mV) | | 57.69 | 65.88 | 36.78 | pattern, schematic |
 | noise of venv - vavg, 20 Hz to 1 MHz (mV rms) | at most 1.5 | 1.20 | 1.15 | 1.08 | noise, schematic, .noise estimate |
-| 1% eye over that noise | | 11.9 | 14.4 | 7.2 | pattern and noise, schematic |
-| bias network's share of that noise (mV rms) | | 0.128 | 0.130 | 0.106 | noise, schematic, .noise estimate |
-| supply current, 1% MI, 200 mV (nA) | at most 150 at tt | 133.4 | 127.5 | 190.8 | pattern, schematic and kit cells |
+| 1% eye over that noise | | 15.2 | 18.0 | 11.1 | pattern and noise, schematic |
+| bias network's share of that noise (mV rms) | | 0.128 | 0.130 | 0.107 | noise, schematic, .noise estimate |
+| supply current, 1% MI, 200 mV (nA) | at most 150 at tt | 130.5 | 125.7 | 152.6 | pattern, schematic and kit cells |
+| of it the logic (nA) | | 18.3 | 14.6 | 28.0 | pattern, kit cells |
 | mismatch margin, 40 samples at 3% MI | 39 of 40 | | 40 of 40 | | margin, schematic |
-| start-up error at 50 ms (mV) | at most 50 | 1.9 | 4.8 | 0.05 | startup, schematic |
-| self-bias loop phase margin (deg) | at least 60 | 159 | 154 | 128 | stability, schematic |
+| start-up error at 50 ms (mV) | at most 50 | 2.16 | 4.83 | 0.08 | startup, schematic |
+| self-bias loop phase margin (deg) | at least 60 | 159.2 | 153.8 | 128.1 | stability, schematic |
+| comparator and clock buffer current (nA) | plan: at most 25 at tt | 20.2 | 16.5 | 31.6 | comparator, schematic, unread side held |
+| decision time, side r / side f (us) | plan: at most 2 | 0.98 / 0.98 | 1.45 / 1.45 | 0.58 / 0.56 | comparator, schematic |
+| kickback at venv (mV) | plan: at most 1 | 0.30 | 0.25 | 0.36 | comparator, schematic |
 | logic bench failures | 0 | 0 | | | logic, RTL |
 | unknown outputs after reset | 0 | 0 | | | logic, RTL |
-| setup / hold slack of bit_recovery (ns) | at least 0 | 1000 / 0.12 | | | flow, slow and fast kit corners |
+| setup / hold slack of bit_recovery (ns) | at least 0 | 1000.07 / 0.13 | | | flow, slow and fast kit corners |
 | detailed-route violations of bit_recovery | 0 | 0 | | | flow |
-| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic, outside CI |
-| envelope bandwidth (kHz) | 25 to 100 | 33.7 | 30.3 | 49.8 | operating, schematic, outside CI |
+| detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic, b8c6a57, outside CI |
+| envelope bandwidth (kHz) | 25 to 100 | 33.7 | 30.3 | 49.8 | operating, schematic, b8c6a57, outside CI |
 
-The 1% eye is 11.9 times the noise at the comparator input at tt, so a chip with the noise
-of the .noise estimate errs far less often than the noiseless transient benches could show,
-at the clock phase of these runs. The ff_hot 600 mV drop comes from the place of the kept
-decision, 0.5 us after the next data edge, where the fast-rising envelope sits on the
-comparator's threshold. Over the data-to-clock phase the eye at tt falls to 5.7 mV
-(make phase, design notes), which is open. At tt the supply current is 111.2 nA of analog
-and 22.2 nA of logic (the synthesised bit_recovery as kit cell transistors on the same clock
-and decisions). The 40 mismatch samples at ss_cold all met the margin, with eyes of 47.4 to
-55.6 mV and comparator offsets of -0.3 to 7.1 mV, which carry about 2 mV of uncertainty from
-the trim (design notes). At ff_hot, 600 mV, bit_recovery moved its phase after lock and
-dropped a bit, which is open. The operating rows come from `signoff sim` of the operating
-bench on b8c6a57, which CI does not run. The whole-circuit records are converged
-to 0.69 mV (make tolerance, design notes).
+The comparator decides at both clock edges, four times a bit, and bit_recovery keeps one
+decision 11 to 17 us after the data edge. Over the data-to-clock phase (make phase, leads
+0 to 4.5 us, schematic, outside CI) no lead made a bit error at tt with 1% MI, at ss_cold
+with 3% MI or at ff_hot with 600 mV and 3% MI, and the worst tt 1% eye was 17.61 mV, 14.7
+times the noise at the comparator input (design notes, Data-to-clock phase). The 1% eye is
+at least 11 times that noise at every corner, so a chip with the noise of the .noise estimate
+errs far less often than the noiseless transient benches could show. The 40 mismatch samples
+at ss_cold all met the margin, with eyes of 62.0 to 67.7 mV, largest comparator offsets of
+the four trials of -3.4 to 3.4 mV and a comparator memory of 0.17 to 0.45 mV. At the
+benches' 0.5 us lead the logic draws 18.3 nA at tt; at leads where a rising edge makes the
+kept decision it draws 20.2 to 20.3 nA, over the plan's 20 (signoff/pending). The
+whole-circuit records are converged to 1.23 mV over six bits (make tolerance, over the plan's
+1 mV and listed), and the long-record walk is open. The operating rows come from `signoff
+sim` of the operating bench on b8c6a57, which CI does not run.
 
 The whole-circuit figures come from the schematic with junction areas and estimated wire
 loads. The drawn leaves give these figures in their own configurations, each from the
-extracted leaf (`signoff run signoff/LEAF.toml` on 32ba741), with DRC, LVS and extraction
-passing:
+extracted leaf (`signoff run signoff/LEAF.toml` in the same .ci/run), with DRC, LVS and
+extraction passing:
 
 | leaf | area (um2) | its own row | figure, over the three corners |
 |---|---|---|---|
 | averaging_filter | 3,008 | capacitance at vavg | 4.76 to 5.94 pF |
 | envelope_detector | 22,364 | pair current, no carrier | 34.2 to 51.3 nA |
-| comparator_preamp | 1,026 | supply current, diode leg included | 10.8 to 11.3 nA |
+| comparator_preamp | 1,080 | supply current, diode leg included | 10.8 to 11.3 nA |
 | comparator_latch | 986 | wrong decisions in four | 0 |
 
 The top cell is not assembled yet. The design notes give the operating points,

@@ -245,7 +245,7 @@ and vavg. Headroom is the drain-source voltage above saturation. The bandwidth i
 point of the venv impedance above the loop's corner. I_ref is the current of the
 reference's pfet diode, and it and the filter's corner come from the earlier runs with the
 10 pF filter. The start-up, phase margin, noise, eye and supply current rows come from the
-sign-off run of .ci/run on b8c6a57 (schematic).
+sign-off run of .ci/run on 87a3cbd (four decisions a bit, schematic).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -261,16 +261,19 @@ sign-off run of .ci/run on b8c6a57 (schematic).
 | venv - vavg from leakage (uV) | -0.11 | 0.00 | 0.00 |
 | gate-bias filter corner with 10 pF (Hz) | 0.83 | 0.66 | 0.63 |
 | loop phase margin (deg) | 159 | 154 | 128 |
-| start-up error at 50 ms (mV) | 1.9 | 4.8 | 0.05 |
+| start-up error at 50 ms (mV) | 2.16 | 4.83 | 0.08 |
 | noise at the comparator input (mV rms) | 1.20 | 1.15 | 1.08 |
-| eye at 3% MI, 200 mV (mV) | 45.0 | 52.4 | 24.2 |
-| eye at 1% MI, 200 mV (mV) / over the noise | 14.3 / 11.9 | 16.6 / 14.4 | 7.8 / 7.2 |
-| supply current at 3% MI, 200 mV (nA) | 133.3 | 127.4 | 190.6 |
+| eye at 3% MI, 200 mV (mV) | 57.7 | 65.9 | 36.8 |
+| eye at 1% MI, 200 mV (mV) / over the noise | 18.3 / 15.2 | 20.6 / 18.0 | 11.9 / 11.1 |
+| supply current at 3% MI, 200 mV (nA) | 130.3 | 125.6 | 152.2 |
 
 Against the plan's budgets, M5's headroom at ff_hot (134 mV) is under 150 mV, and the
 comparator's current at ff_hot is over 25 nA, both left for the corners. The pair's current
 stays within 0.98 and 1.06 times its tt value, well inside 0.6 to 1.6. The 1% figures at
-ss_cold and ff_hot belong to the stretch row, which the sign-off run prints.
+ss_cold and ff_hot belong to the stretch row, which the sign-off run prints. At ff_hot the
+supply current at 3% MI is 152.2 nA, of it 124.2 nA analog and 28.0 nA logic, where the
+two-decision circuit of b8c6a57 drew 190.6 nA with the same detector; that difference was
+not traced in the four-decision change.
 
 ### Crossings
 
@@ -564,7 +567,17 @@ eight runs on the cores: the settled-level search 33 s, the record 416 s and the
 The trim's step stays at 2 ns, since 5 and 10 ns moved the offsets by up to 1.5 mV. The
 margin record's decisions also show that its worst 0 is the last one in every sample
 (35 samples of that run), because the record walks; a shorter margin pattern would cut the
-cost but read a larger eye, so it waits for the walk (design review, finding 29).
+cost but read a larger eye, so it waits for the walk over a long record (design review).
+
+.ci/run on a fresh clone of 87a3cbd, with that logic deck, took 94 minutes on 8 cores: 7 for
+the set-up and pytest (6.7 minutes, of it 4.2 and 3.1 for the two logic-current cases in a
+run outside CI), 71 for the spec check and 16 for the planted faults. A pattern run took 16.5 minutes with eight runs on the cores
+and a margin sample about 9.5. The spec check is bound by CPU time: its nine pattern runs,
+40 margin samples and three start-up runs add up to about 560 CPU-minutes, 70 minutes on
+8 cores, and the margin samples are two thirds of it. The faults take 16 minutes because
+the planted pseudo-resistor fault reruns the 9-minute start-up bench at three corners, two
+at a time. That is under CI's 120 minutes and over the plan's 60, and stays listed as
+cpu_budget.
 
 ## Failures met and their fixes
 
