@@ -323,7 +323,7 @@ def write_deck(path, netlist, period, edges, rst_release, stop, corner="tt", vdd
         f".option reltol={RELTOL:g}",
         # KLU and device bypass cut the deck of a 16-bit pattern record from 17 to 7
         # CPU-minutes and moved its average by 0.01% (18.3145 to 18.3168 nA, tt). reltol 3e-5
-        # cut it to 5.5 minutes but moved it by 0.2%, and 1e-4 read 25% high.
+        # cut it to 5.3 minutes but moved it by 0.2%, and gear at 1e-4 read 98.6 nA.
         ".option klu bypass=1",
         f".temp {temp}",
         f".param vdd={vdd}",

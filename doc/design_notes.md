@@ -571,8 +571,8 @@ cost but read a larger eye, so it waits for the walk over a long record (design 
 
 .ci/run on a fresh clone of 87a3cbd, with that logic deck, took 94 minutes on 8 cores: 7 for
 the set-up and pytest (6.7 minutes, of it 4.2 and 3.1 for the two logic-current cases in a
-run outside CI), 71 for the spec check and 16 for the planted faults. A pattern run took 16.5 minutes with eight runs on the cores
-and a margin sample about 9.5. The spec check is bound by CPU time: its nine pattern runs,
+run outside CI), 71 for the spec check and 16 for the planted faults. A pattern run took
+16.5 minutes with eight runs on the cores and a margin sample about 9.5. The spec check is bound by CPU time: its nine pattern runs,
 40 margin samples and three start-up runs add up to about 560 CPU-minutes, 70 minutes on
 8 cores, and the margin samples are two thirds of it. The faults take 16 minutes because
 the planted pseudo-resistor fault reruns the 9-minute start-up bench at three corners, two
@@ -734,6 +734,12 @@ cpu_budget.
   and 214 mV at ff_hot, schematic). The logic draws 26.7 nA instead of 16.1 nA on the same
   tt, 1% MI decision stream (one more flop clocked after lock and nine more cells), over the
   plan's 20 nA, and the supply current at tt, 1% MI is 141.0 nA.
+- **CI over its 120 minutes with four decisions a bit.** The sign-off run of aa6ee11 did not
+  finish within CI's limit. Its pattern runs took 26 to 27 minutes against the bench's 30,
+  16 of them in the logic-current deck, where evaluating every transistor of the 201 cells at
+  each Newton step took 77% of the time (rusage of a 60 us run). The deck now runs with KLU and device bypass, 7.0 in
+  place of 16.7 CPU-minutes with its figure within 0.01%, and .ci/run took 94 minutes on
+  87a3cbd (CPU time).
 - **A logic current ten times too high.** With the 20-device latch the pattern bench at tt
   printed 221 nA of logic current. The logic's deck ran at ngspice's default reltol, and after
   the last falling clock edge the trapezoidal rule rang and held a false 14 uA for the last
