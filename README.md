@@ -31,8 +31,8 @@ decisions a bit), with an empty HOME, at reltol 1e-5 and trtol 70. It took 94 mi
 leaf configuration passed, and what stayed open in the top and models configurations is in
 signoff/pending. No row has been judged on an extracted layout. The four leaves are drawn
 and judged in their own configurations (table below), but the whole-circuit rows still run
-on the schematics, because the drawn reference gives less current than the schematic
-(design notes, Layout).
+on the schematics, because the drawn reference gives less current than the schematic and
+the drawn comparator fails in place (below, and design notes, Layout).
 
 | figure | specification | tt | ss_cold | ff_hot | bench, view |
 |---|---|---|---|---|---|
@@ -59,6 +59,13 @@ on the schematics, because the drawn reference gives less current than the schem
 | detector and preamp current, no carrier (nA) | | 79.3 | 75.5 | 85.7 | operating, schematic, b8c6a57, outside CI |
 | envelope bandwidth (kHz) | 25 to 100 | 33.7 | 30.3 | 49.8 | operating, schematic, b8c6a57, outside CI |
 
+vavg is within 50 mV of its final value by 50 ms, but venv - vavg, which the comparator
+reads, settles far later at tt and ss_cold, and decisions made before then are wrong. The
+pattern and margin benches start from the settled level with the carrier on. A carrier that
+arrives or grows after vavg has settled holds venv below vavg, and every decision reads the
+high-amplitude symbol until vavg has come down through the pseudo-resistor's slow direction.
+Bits in that time are lost.
+
 The comparator decides at both clock edges, four times a bit, and bit_recovery keeps one
 decision 11 to 17 us after the data edge. Over the data-to-clock phase (make phase, leads
 0 to 4.5 us, schematic, outside CI) no lead made a bit error at tt with 1% MI, at ss_cold
@@ -84,7 +91,12 @@ extraction passing:
 | averaging_filter | 3,008 | capacitance at vavg | 4.76 to 5.94 pF |
 | envelope_detector | 22,364 | pair current, no carrier | 34.2 to 51.3 nA |
 | comparator_preamp | 1,080 | supply current, diode leg included | 10.8 to 11.3 nA |
-| comparator_latch | 986 | wrong decisions in four | 0 |
+| comparator_latch | 986 | wrong decisions in four, inputs from ideal ramps | 0 |
+
+Driven by the drawn preamp, the drawn latch makes no decision at ff_hot, because ckb
+couples into its done node while that node floats and the preamp-return pfets then hold the
+preamp outputs up. The drawn leaves also lose decisions at ss_cold. On the drawn leaves the
+3% MI rows therefore fail at ff_hot, at 200 and at 600 mV, and at ss_cold at 200 mV.
 
 The top cell is not assembled yet. The design notes give the operating points,
 the corner table, the tolerance and CPU figures and the failures met on the way.
@@ -96,11 +108,14 @@ the corner table, the tolerance and CPU figures and the failures met on the way.
 | vdd | supply | 1.6 to 1.98 V | analog and logic supply |
 | vss | supply | 0 V | ground |
 | rfp, rfn | input | 200 to 600 mV peak, differential | tuned receiving coil, each pin loads the tank by at most 1 pF |
-| clk | input | 0 to vdd, 100 kHz | decision clock, 50% duty |
+| clk | input | 0 to vdd, 100 kHz | decision clock, 50% duty, twice the data rate |
 | rst_n | input | 0 to vdd | active-low reset of bit_recovery, asserted asynchronously |
 | data | output | 0 to vdd | recovered bit, 1 for the high-amplitude symbol |
 | valid | output | 0 to vdd | high for one clock per bit while data holds it |
 | locked | output | 0 to vdd | bit_recovery has found the decision phase |
+
+The clock must be twice the data rate. bit_recovery holds its phase after lock, and a data
+rate above half the clock rate fails over long packets.
 
 ## Key parameters
 

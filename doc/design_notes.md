@@ -275,6 +275,9 @@ supply current at 3% MI is 152.2 nA, of it 124.2 nA analog and 28.0 nA logic, wh
 two-decision circuit of b8c6a57 drew 190.6 nA with the same detector; that difference was
 not traced in the four-decision change.
 
+vavg is within 50 mV of its final value by 50 ms, but venv - vavg, which the comparator
+reads, settles far later at tt and ss_cold, and decisions made before then are wrong.
+
 ### Crossings
 
 Each crossing ran once outside CI, on b08bc4a (schematic), with `signoff sim signoff/viodemod.toml
@@ -467,7 +470,7 @@ block alone, all judged on the extracted leaf. The figures below come from those
 | averaging_filter | 3,008 | capacitance at vavg 4.76 to 5.94 pF over the corners |
 | envelope_detector | 22,364 | pair current 34.2 to 51.3 nA (42.6 at tt) |
 | comparator_preamp | 1,026 | supply current 10.8 to 11.3 nA |
-| comparator_latch | 986 | no wrong decision in four |
+| comparator_latch | 986 | no wrong decision in four, inputs from ideal ramps |
 
 The leaves take 27,384 um2 of the plan's 30,000, and the detector alone takes 22,364, most
 of it the 70 x 70 um filter stack, the 50 x 50 um timer capacitor and the 138 um mirror row.
@@ -490,6 +493,13 @@ configuration still simulates the schematics. With the extracted leaves (not in 
 noise at the comparator input is 0.95, 0.92 and 0.80 mV rms at tt, ss_cold and ff_hot, and
 the stability bench gives a crossover of 3.05 kHz at tt, 1.75 kHz at ss_cold and 209 Hz at
 ff_hot, which is not yet explained.
+
+The drawn comparator fails in place as well. Driven by the drawn preamp, the drawn latch
+makes no decision at ff_hot. While clk is high XDp is off and the done node dn floats, so
+the falling ckb couples it below vdd, and the preamp-return pfets XPu1 and XPu2 then conduct
+and hold the preamp outputs up. The drawn leaves also lose decisions at ss_cold. On the
+drawn leaves the 3% MI rows therefore fail at ff_hot, at 200 and at 600 mV, and at ss_cold
+at 200 mV.
 
 The comparator's offset was run at tt with benches/comparator_offset.sp on copies that
 include the extracted cells (outside CI). The schematic gives 0.005 mV. The first drawn
